@@ -1,0 +1,11 @@
+* ==============================================================================
+* abeclamp_detector.sp  Coupling, feedback and diode string
+* ==============================================================================
+
+.subckt abeclamp_detector VDD A VSS
+
+xcoupling  VDD A VSS        abeclamp_coupling
+xfeedback  VDD A K B VSS    abeclamp_feedback
+xdiodes    K   B VSS        abeclamp_diodes
+
+.ends abeclamp_detector

@@ -1,0 +1,23 @@
+* ==============================================================================
+* abeclamp_feedback.sp  Sense PMOS Mp, pull-down Mn and Rp
+* ==============================================================================
+
+.subckt abeclamp_feedback VDD A K B VSS
+
+* Mp, sense device
+* Gate on A like the BigFET, so it conducts with it. Long channel for the
+* same standby leakage per um as the BigFET.
+xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=20 l=0.25 nf=4
++    ad=2.9 as=4.35 pd=1.16 ps=11.74
+
+* Mn, pull-down of A
+* 20 um pulls 6.6 pF on A down in a few ns against Rn. L of 0.18 um keeps its
+* off current at 1.98 V, 85 C to about 0.3 nA.
+xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.18 nf=4
++    ad=2.9 as=4.35 pd=1.16 ps=11.74
+
+* Rp, holds B at VSS
+* 20 kOhm, so the string carries Vthn/Rp, about 25 uA, at the holding point.
+xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=21.2
+
+.ends abeclamp_feedback
