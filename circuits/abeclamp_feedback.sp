@@ -5,13 +5,14 @@
 .subckt abeclamp_feedback VDD A K B VSS
 
 * Mp, sense device
-* Gate on A like the BigFET, so it conducts with it. Long channel for the
-* same standby leakage per um as the BigFET.
-xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=20 l=0.25 nf=4
-+    ad=2.9 as=4.35 pd=1.16 ps=11.74
+* Gate on A like the BigFET. 120 um carries the string current at barely
+* 1 V of source-gate drive, which is all that a glitch couples in at -40 C.
+* 24 fingers of 5 um, drains inside.
+xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=120 l=0.25 nf=24
++    ad=17.4 as=18.85 pd=6.96 ps=17.54
 
 * Mn, pull-down of A
-* 20 um pulls 6.6 pF on A down in a few ns against Rn. L of 0.18 um keeps its
+* 20 um pulls node A down in a few ns against Rn. L of 0.18 um keeps its
 * off current at 1.98 V, 85 C to about 0.3 nA.
 xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.18 nf=4
 +    ad=2.9 as=4.35 pd=1.16 ps=11.74
