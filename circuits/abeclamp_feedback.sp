@@ -18,7 +18,9 @@ xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=20 l=0.18 nf=4
 +    ad=2.9 as=4.35 pd=1.16 ps=11.74
 
 * Rp, holds B at VSS
-* 20 kOhm, so the string carries Vthn/Rp, about 25 uA, at the holding point.
-xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=21.2
+* About 80 kOhm, so the string carries Vthn/Rp, under 10 uA, at the holding
+* point. The low current keeps each diode near 0.7 V at 85 C, which holds
+* the holding voltage near 2.7 V at ff, 85 C.
+xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=80
 
 .ends abeclamp_feedback
