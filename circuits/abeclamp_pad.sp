@@ -4,20 +4,46 @@
 
 .subckt abeclamp_pad PAD GATE VDD VSS
 
+* Every kit diode is given rs_int=0. The model's default series resistance of
+* a few picoohm adds an internal node that stops ngspice with a timestep too
+* small whenever a pad node swings through zero.
+
+* ngspice 45 puts a step in a diode's sidewall charge at half its sidewall
+* built-in potential. That is 0.1 V forward for pw2nd_05v5, 0.37 V for
+* pd2nw_05v5 and 0.5 V for pw2nd_05v5_nvt. A weakly driven node that comes
+* back through the step stalls the transient with a timestep too small. A
+* falling rail pulls the pad and the gate below VSS through the up diodes,
+* so the sizes below keep the pad above -0.1 V and give the gate a down diode
+* whose step is far away and small.
+
 * Primary diodes
-* Four 1 x 50 um stripes each, 200 um2, so 1 A from PAD to VDD drops about
-* 1.1 V and the rail clamp takes the rest.
-xdup   PAD  VDD  sky130_fd_pr__diode_pd2nw_05v5  area=200 perim=408 rs_int=0
-xddn   VSS  PAD  sky130_fd_pr__diode_pw2nd_05v5  area=200 perim=408 rs_int=0
+* Four 1 x 50 um stripes each, 200 um2. At 1 A from PAD the up diode drops
+* about 1.0 V at typical and the rail clamp sets the rest. An up diode five
+* times larger pulled a pad held through 1 kOhm to -0.15 V as the rail fell.
+xdup   PAD  VDD  sky130_fd_pr__diode_pd2nw_05v5      area=200   perim=408     rs_int=0
+xddn   VSS  PAD  sky130_fd_pr__diode_pw2nd_05v5      area=200   perim=408     rs_int=0
 
 * Secondary resistor
-* 20 kOhm limits the secondary diode to tens of uA during a zap, where it
-* holds the gate within about 0.7 V of the rail.
+* About 22 kOhm at typical (61 squares), which holds the secondary up diode
+* near 18 uA during a 1 A zap. A larger value raises the input's thermal
+* noise and lowers its bandwidth into the gate load. It also gains little,
+* because the gate peaks on the falling edge of the pulse (50 kOhm took 4 mV
+* off at typical).
 xrsec  PAD  GATE VSS  sky130_fd_pr__res_high_po  w=0.35 l=21.2
 
-* Secondary diodes
-* Long and thin, 0.5 x 40 um, for more perimeter current at a low drop.
-xsup   GATE VDD  sky130_fd_pr__diode_pd2nw_05v5  area=20 perim=81 rs_int=0
-xsdn   VSS  GATE sky130_fd_pr__diode_pw2nd_05v5  area=20 perim=81 rs_int=0
+* Secondary up diode
+* Eight 0.29 x 40 um stripes in one well, 645 um of perimeter. Its saturation
+* current is almost all sidewall, so narrow stripes give the most current for
+* their capacitance. That capacitance also pulls the gate about 0.5 V below
+* VSS when the rail falls. Half as much again took only 15 mV off at typical
+* and pulled the gate to -0.6 V.
+xsup   GATE VDD  sky130_fd_pr__diode_pd2nw_05v5      area=92.8  perim=644.64  rs_int=0
+
+* Secondary down diode
+* Native-Vt variant in one 4.5 x 4.5 um square. Its sidewall step is at
+* 0.5 V and the square keeps it small, so the gate comes back through it
+* cleanly. It only clamps the gate on a negative zap, where it drops about
+* 0.85 V at 20 uA.
+xsdn   VSS  GATE sky130_fd_pr__diode_pw2nd_05v5_nvt  area=20.25 perim=18      rs_int=0
 
 .ends abeclamp_pad
