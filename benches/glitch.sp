@@ -20,7 +20,7 @@ rpad   pad 0  1k
 vsup   sup 0  pwl(0 1.98 200n 1.98 205n 4.98 250n 4.98 255n 1.98)
 rsup   sup vdd  4.7
 
-.save i(vsup) @r.xdut.rstrap_vss[i]
+.save i(vsup) @r.xdut.rstrap_vss[i] v(xdut.xdetector.b)
 
 .control
 tran 0.1n 2u
@@ -30,7 +30,8 @@ meas tran current_max max isup from=555n to=2u
 meas tran clamp_max max iclamp from=200n to=300n
 let current_ua = 1e6 * current_max
 let clamp_peak_ma = 1e3 * clamp_max
-print current_ua clamp_peak_ma
+meas tran b_peak_v max v(xdut.xdetector.b) from=200n to=300n
+print current_ua clamp_peak_ma b_peak_v
 .endc
 
 .end

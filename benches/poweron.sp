@@ -31,7 +31,7 @@ vdet_a   da 0  dc {vdd} ac 1
 vdet_v   dv 0  dc {vdd}
 vdet_g   dg 0  dc 0
 
-.save @r.xdut.rstrap_vss[i] i(vsup) i(vbig_s) i(vbig_n) i(vbig_d) i(vdet_v) i(vdet_g)
+.save @r.xdut.rstrap_vss[i] v(xdut.xdetector.b) i(vsup) i(vbig_s) i(vbig_n) i(vbig_d) i(vdet_v) i(vdet_g)
 
 .control
 * Power-on transient
@@ -42,7 +42,8 @@ let current_ua = 1e6 * current_max
 let iclamp = @r.xdut.rstrap_vss[i]
 meas tran clamp_max max iclamp from=0 to=110n
 let clamp_peak_ma = 1e3 * clamp_max
-print current_ua clamp_peak_ma
+meas tran b_peak_v max v(xdut.xdetector.b) from=0 to=2.01u
+print current_ua clamp_peak_ma b_peak_v
 
 * Capacitances at 50 MHz
 ac lin 1 50meg 50meg

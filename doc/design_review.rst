@@ -35,10 +35,10 @@ coverage.
      - The BigFET's gate-drain capacitance is overlap only, so A follows
        about 0.9 of a fast VDD edge and the clamp never fires on the glitch.
      - High
-     - Ct (MIM, 4.2 pF) from A to VSS. The coupling gain was taken below
-       the planned 0.60 to 0.70, to about 0.5, because at 0.64 the latch
-       missed the glitch at -40 C and a 1 nF domain rang in the holding
-       loop (see the failure notes).
+     - Ct (MIM, 5.4 pF) from A to VSS. The coupling gain was taken below
+       the planned 0.60 to 0.70, to 0.39 to 0.45, because at 0.64 the
+       latch missed the glitch at -40 C and a 1 nF domain rang in the
+       holding loop (see the failure notes).
      - poweron.coupling_gain at every corner; glitch.clamp_peak_ma shows the
        latch firing at every corner; the rn_tenfold fault on
        poweron_current.
@@ -53,7 +53,7 @@ coverage.
      - A large domain capacitance slows the edge below the trigger slew,
        and at 1 nF the domain's pole meets node A's.
      - High
-     - Benches take cdomain. Node A's time constant was cut to about 43 ns
+     - Benches take cdomain. Rn was cut to 4.9 kOhm (node A about 50 ns)
        and Ct raised, so the loop settles with 1 nF.
      - holding_stays_on, holding_loop_settled and glitch_release at 1 pF and
        1 nF. The cdomain sweep for the datasheet is not built yet (pending).
