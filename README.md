@@ -53,8 +53,7 @@ above are included by the testbenches.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/abeclamp.toml` on
-2026-12-24 at commit 14919f5 (circuits as now). Every figure is from the
-schematic, simulated with junction areas and the estimated wire loads. No
+2026-12-24 at commit 7274254. Every figure is from the schematic, simulated with junction areas and the estimated wire loads. No
 block is drawn yet, so the rows marked extracted are met on the schematic
 only. Each ESD figure is the mean from 30 to 90 ns of the pulse.
 
@@ -76,7 +75,8 @@ only. Each ESD figure is the mean from 30 to 90 ns of the pulse.
 | model_rail_1a: model against extracted transistors | at most 10 | | % | | not built, pending |
 
 The clamp's behaviour at the typical corner is shown by the figures below,
-printed by the same run's benches (schematic, tt, 1 pF domain unless noted).
+printed by the same run's testbenches (schematic, tt, 1 pF domain unless
+noted).
 During the 1 A pulse node A is held at 0.69 V, so the BigFET is driven with
 2.4 V of source-gate voltage through the pulse. The glitch fires the latch
 and the clamp then releases, while the power-on edge draws a short current
