@@ -105,7 +105,9 @@ coverage.
        the rail below the holding voltage at 10 ns, so the on ratio is near
        0 for any clamp.
      - High
-     - The holding pulse is 10 V at 1 pF and 40 V at 1 nF, which passes
-       the holding voltage within 5 ns. The row's window and limit are
-       unchanged.
+     - Confirmed: with 10 V into 1 nF the on ratio was 0.0015 at ss_cold
+       (schematic, a copy of the signoff deck run with ngspice). The
+       holding pulse is now 10 V at 1 pF and 40 V at 1 nF, which passes
+       the holding voltage within 5 ns, and the on ratio is 0.935 there.
+       The row's window and limit are unchanged.
      - holding_stays_on and holding_loop_settled at cdomain = 1 nF.

@@ -53,9 +53,10 @@ above are included by the testbenches.
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/abeclamp.toml` on
-2026-12-24 at commit 7274254. Every figure is from the schematic, simulated with junction areas and the estimated wire loads. No
-block is drawn yet, so the rows marked extracted are met on the schematic
-only. Each ESD figure is the mean from 30 to 90 ns of the pulse.
+2026-12-24 at commit 7274254. Every figure is from the schematic, simulated
+with junction areas and the estimated wire loads. No block is drawn yet, so
+the rows marked extracted are met on the schematic only. Each ESD figure is
+the mean from 30 to 90 ns of the pulse.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
