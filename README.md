@@ -46,7 +46,7 @@ above are included by the testbenches.
 | abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 30/0.18 um), Rp (res_high_po, 95 kOhm) |
 | abeclamp_diodes | K B VSS | three diode-connected npn_05v5_W1p00L2p00 |
 | abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each |
-| abeclamp_pad | PAD GATE VDD VSS | primary diodes, 22 kOhm secondary resistor, secondary diode pair |
+| abeclamp_pad | PAD GATE VDD VSS | primary diodes (pd2nw, pw2nd), 22 kOhm secondary resistor, secondary up diode (pd2nw) and native-threshold down diode (pw2nd_05v5_nvt) |
 | abeclamp_detector | VDD A VSS | coupling, feedback and diodes |
 | abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and 0.075 Ohm estimated contact and strap loads on each side of the BigFET |
 
