@@ -29,4 +29,4 @@ pytest:
 test: pytest signoff
 
 clean:
-	rm -rf build spec
+	rm -rf build
