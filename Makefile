@@ -1,16 +1,27 @@
 # ==============================================================================
-# Makefile  Sign-off and tests of the abeclamp macro
+# Makefile  Layout, sign-off and tests of the abeclamp macro
 # ==============================================================================
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN    := abeclamp_detector abeclamp_bigfet
 
-.PHONY: all signoff test pytest pending clean
+.PHONY: all layout signoff test pytest pending clean
 
 all: signoff
 
+# Drawn blocks
+# Each script writes its GDS, and anything else it makes, under build/layout.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
 # Sign-off on every configuration, then the open items
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \

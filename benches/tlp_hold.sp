@@ -4,6 +4,8 @@
 * ==============================================================================
 
 .include ../circuits/abeclamp_detector.sp
+.include ../circuits/abeclamp_bigfet.sp
+.include ../circuits/abeclamp_pad.sp
 .include ../circuits/abeclamp.sp
 
 * Pulse amplitude

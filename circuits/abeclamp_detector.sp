@@ -2,6 +2,11 @@
 * abeclamp_detector.sp  Coupling, feedback and diode string
 * ==============================================================================
 
+* Children
+.include abeclamp_coupling.sp
+.include abeclamp_feedback.sp
+.include abeclamp_diodes.sp
+
 .subckt abeclamp_detector VDD A VSS
 
 xcoupling  VDD A VSS        abeclamp_coupling
