@@ -8,7 +8,7 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    := abeclamp_detector abeclamp_bigfet
 
-.PHONY: all layout signoff test pytest pending clean
+.PHONY: all layout signoff crossings test pytest pending clean
 
 all: signoff
 
@@ -29,6 +29,11 @@ signoff: layout
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Every bench at the crossing corners, on the schematic and extracted,
+# outside CI. The record goes to runs/crossings.txt.
+crossings: layout
+	runs/crossings.sh
 
 pending:
 	@echo "== signoff/pending"
