@@ -12,16 +12,20 @@
 * built-in potential. That is 0.1 V forward for pw2nd_05v5, 0.37 V for
 * pd2nw_05v5 and 0.5 V for pw2nd_05v5_nvt. A weakly driven node that comes
 * back through the step stalls the transient with a timestep too small. A
-* falling rail pulls the pad and the gate below VSS through the up diodes,
-* so the sizes below keep the pad above -0.1 V and give the gate a down diode
-* whose step is far away and small.
+* falling rail pulls the pad and the gate below VSS through the up diodes
+* (to -0.3 V and -0.9 V on a 0.2 ns edge), so both down diodes are the
+* native-threshold variant, whose step is past that swing or small.
 
 * Primary diodes
-* Four 1 x 50 um stripes each, 200 um2. At 1 A from PAD the up diode drops
-* about 1.0 V at typical and the rail clamp sets the rest. An up diode five
-* times larger pulled a pad held through 1 kOhm to -0.15 V as the rail fell.
+* Up diode, four 1 x 50 um stripes, 200 um2. At 1 A from PAD it drops about
+* 1.0 V at typical and the rail clamp sets the rest.
+* Down diode, eight 1 x 50 um stripes, 400 um2. At 1 A from VSS into the pad
+* it drops 1.15 V at typical and 1.17 V at ss_cold, against 0.94 and 0.99 V
+* for the 200 um2 pw2nd_05v5 it replaces, and the gate stays above -0.6 V.
+* Half the area drops 28 mV more, because at 1 A the model is in high
+* injection.
 xdup   PAD  VDD  sky130_fd_pr__diode_pd2nw_05v5      area=200   perim=408     rs_int=0
-xddn   VSS  PAD  sky130_fd_pr__diode_pw2nd_05v5      area=200   perim=408     rs_int=0
+xddn   VSS  PAD  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=400   perim=816     rs_int=0
 
 * Secondary resistor
 * About 22 kOhm at typical (61 squares), which holds the secondary up diode
