@@ -6,7 +6,7 @@
 
 xdetector  VDD A VSS               abeclamp_detector
 xbigfet    SRC VDD A DRN           abeclamp_bigfet
-xpad       PAD GATE VDD VSS        abeclamp_pad
+xpad       PAD GATE VDD A VSS      abeclamp_pad
 
 * BigFET contacts and straps
 * Estimated wire loads, 0.075 Ohm a side: about 10,000 licons at 600 Ohm in

@@ -2,7 +2,7 @@
 * abeclamp_pad.sp  Sensor-input pad cell, dual diodes and secondary
 * ==============================================================================
 
-.subckt abeclamp_pad PAD GATE VDD VSS
+.subckt abeclamp_pad PAD GATE VDD A VSS
 
 * Every kit diode is given rs_int=0. The model's default series resistance of
 * a few picoohm adds an internal node that stops ngspice with a timestep too
@@ -13,8 +13,8 @@
 * pd2nw_05v5 and 0.5 V for pw2nd_05v5_nvt. A weakly driven node that comes
 * back through the step stalls the transient with a timestep too small. A
 * falling rail pulls the pad and the gate below VSS through the up diodes
-* (to -0.3 V and -0.9 V on a 0.2 ns edge), so both down diodes are the
-* native-threshold variant, whose step is past that swing or small.
+* (on a 0.2 ns edge the pad to -0.22 V, and the gate to -0.9 V without the
+* active secondary), so both down diodes are the native-threshold variant.
 
 * Primary diodes
 * Up diode, four 1 x 50 um stripes, 200 um2. At 1 A from PAD it drops about
@@ -49,5 +49,16 @@ xsup   GATE VDD  sky130_fd_pr__diode_pd2nw_05v5      area=92.8  perim=644.64  rs
 * cleanly. It only clamps the gate on a negative zap, where it drops about
 * 0.85 V at 20 uA.
 xsdn   VSS  GATE sky130_fd_pr__diode_pw2nd_05v5_nvt  area=20.25 perim=18      rs_int=0
+
+* Active secondary
+* Ties the gate to VDD while the clamp holds node A low, so the gate follows
+* the falling rail at the end of a zap with no forward drop. It is off in
+* standby, because A sits at VDD, and at L of 0.25 um leaks under 10 pA at
+* 1.98 V, 85 C. Two fingers of 2 um with the drain inside give it 1 um2 of
+* gate, a small load on node A, whose recovery sets the glitch and power-on
+* currents. At ss_cold the gate peaks 0.19 V above the rail, against 0.27 V at
+* half the width and 0.13 V at 2.5 times.
+xsw    GATE A    VDD VDD  sky130_fd_pr__pfet_01v8   w=4 l=0.25 nf=2
++      ad=0.58 as=1.16 pd=0.58 ps=5.16
 
 .ends abeclamp_pad
