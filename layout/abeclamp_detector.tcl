@@ -52,6 +52,8 @@ set rn_length 4
 
 set cell(rn) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rn_length]]
 set cell(rp) [device sky130_fd_pr__res_high_po_0p35 {w 0.35 l 47.5 nx 2}]
+# The generator limits a MIM to 30 um a side unless told otherwise. The single
+# 52 um plate of the schematic passes both DRC decks.
 set cell(ct) [device sky130_fd_pr__cap_mim_m3_1 {w 52 l 52 wmax 52 lmax 52}]
 set cell(mp) [device sky130_fd_pr__pfet_01v8 {w 5 l 0.25 nf 26 viagt 100}]
 set cell(mn) [device sky130_fd_pr__nfet_01v8 {w 5 l 0.18 nf 8 viagt 100}]
@@ -107,6 +109,7 @@ foreach net {VSS A VDD K B} {
 # Rp and Rn
 # ------------------------------------------------------------------------------
 
+# Contact pads sit 1 um beyond each end of a resistor body
 # Rp is two straight segments joined at the top, B on the left, VSS on the right
 lassign [center $bbox(rp)] cx cy
 set top    [expr {$cy + 47.5 / 2 + 1.0}]
@@ -139,7 +142,9 @@ via3 $trunk(A) [expr {$cy + 0.5}]
 # Diode string
 # ------------------------------------------------------------------------------
 
-# Base tied to collector in each NPN, emitter on to the next collector
+# Base tied to collector in each NPN, emitter on to the next collector. The
+# kit cell's metal 1 has the collector ring from x 0.65 to 0.94, the base ring
+# from 2.66 and the emitter centred at 4.31, and carries no labels.
 foreach q $string {
     set x [lindex $bbox($q) 0]
     rect m1 [expr {$x + 0.65}] 6.0 [expr {$x + 2.95}] 6.4
@@ -195,7 +200,7 @@ proc mos_wire {bbox nf pitch pad source drain} {
     rect m1 [expr {$finger($last) - 0.145}] [expr {$top - 0.115}] [expr {$stripe($nf) + 0.115}] [expr {$top + 0.115}]
     rect m1 [expr {$stripe($nf) - 0.115}] [expr {$cy + 2.4}] [expr {$stripe($nf) + 0.115}] [expr {$cy + 3.3}]
 
-    # Gate bar ends, left outside the guard ring
+    # Gate bar ends, both outside the guard ring
     return [list $left $top $right $bottom]
 }
 
