@@ -1,0 +1,321 @@
+# ==============================================================================
+# abeclamp_bigfet.tcl  PMOS BigFET array, straps and merged extraction
+# ==============================================================================
+
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+
+# ------------------------------------------------------------------------------
+# Array and strap geometry (um)
+# ------------------------------------------------------------------------------
+
+set rows        10
+set fingers     100
+set width       5.0
+set length      0.25
+set row_pitch   6.66
+set strip_pitch 0.54
+set strip_x0    [expr {-($fingers / 2) * $strip_pitch}]
+set strip_half  0.145
+set band_gap    0.25
+set band_x      27.3
+set gate_bus    {-28.6 -28.2}
+set ring_side   {33.0 34.0}
+set ring_y      {-6.0 -5.0 65.0 66.0}
+set bus_vss     {29.5 37.5}
+set bus_vdd     {39.5 47.5}
+set bus_y       {-6.5 66.5}
+
+# Cut border, size and space of each contact type, as the kit's GDS output
+# style draws them
+array set cut {
+    pdc  {0.0   0.17 0.17}  psc  {0.0   0.17 0.17}  mcon {0.0   0.17 0.19}
+    via1 {0.055 0.15 0.17}  via2 {0.04  0.2  0.2}   via3 {0.06  0.2  0.2}
+    via4 {0.19  0.8  0.8}
+}
+
+proc um {value} { return [expr {round($value * 200)}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc cuts_along {type span} {
+    lassign $::cut($type) border size space
+    set n [expr {int(floor(($span - 2 * $border + $space) / ($size + $space) + 1e-6))}]
+    return [expr {max($n, 0)}]
+}
+
+# Paints a contact area and returns how many cuts it holds
+proc contact {type x0 y0 x1 y1} {
+    rect $type $x0 $y0 $x1 $y1
+    return [expr {[cuts_along $type [expr {$x1 - $x0}]] * [cuts_along $type [expr {$y1 - $y0}]]}]
+}
+
+# ------------------------------------------------------------------------------
+# Kit resistances
+# ------------------------------------------------------------------------------
+
+# Sheet and contact resistances come from the extraction section of the
+# kit's Magic technology file, in milliohms. Variant () is typical and
+# (hrhc) is the high corner.
+proc kit_resistance {variant} {
+    set handle [open $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]
+    set inside 0
+    set active 0
+    set figures [dict create]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "extract"} { set inside 1 }
+        if {!$inside} continue
+        if {$line eq "end"} break
+        if {[regexp {^variants\s+(.*)$} $line -> list]} {
+            set active [expr {$list eq "*" || [lsearch [split $list ,] $variant] >= 0}]
+        } elseif {$active && [regexp {^(resist|contact)\s+\(?([^)/\s]+)\)?\S*\s+([0-9.]+)} $line -> kind types value]} {
+            foreach type [split $types ,] { dict set figures $type [expr {$value / 1000.0}] }
+        }
+    }
+    close $handle
+    return $figures
+}
+
+# ------------------------------------------------------------------------------
+# Row of 100 fingers
+# ------------------------------------------------------------------------------
+
+# Strip 0 is a drain in the kit's generator, so the even strips (51, the
+# outer ones) are taken as the VDD side and the odd strips (50) as VSS.
+load abeclamp_bigfet_row
+sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
+    [list w $width l $length nf $fingers]]
+
+set half     [expr {$width / 2}]
+set surround [dict get $sky130::ruleset diff_surround]
+set span     [expr {$width - 2 * $surround}]
+set via1_top [expr {$half - 0.06}]
+for {set strip 0} {$strip <= $fingers} {incr strip} {
+    set x [expr {$strip_x0 + $strip * $strip_pitch}]
+    rect m1 [expr {$x - $strip_half}] -$half [expr {$x + $strip_half}] $half
+    if {$strip % 2 == 0} {
+        set via1_cuts [contact via1 [expr {$x - 0.13}] $band_gap [expr {$x + 0.13}] $via1_top]
+    } else {
+        contact via1 [expr {$x - 0.13}] -$via1_top [expr {$x + 0.13}] -$band_gap
+    }
+}
+set licon_cuts [cuts_along pdc $span]
+set mcon_cuts  [cuts_along mcon $span]
+
+# Gate bars over the alternating poly contacts, out to the gate bus
+lassign $gate_bus gate_x0 gate_x1
+rect m1 $gate_x0 [expr {$half + 0.205}] [expr {-$gate_x0}] [expr {$half + 0.435}]
+rect m1 $gate_x0 [expr {-$half - 0.435}] [expr {-$gate_x0}] [expr {-$half - 0.205}]
+save abeclamp_bigfet_row
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+# Odd rows are flipped, so the VDD halves of rows 2k+1 and 2k+2... face each
+# other and share one strap band.
+load abeclamp_bigfet
+for {set row 0} {$row < $rows} {incr row} {
+    set y [expr {$row * $row_pitch}]
+    box values 0 [um $y] 0 [um $y]
+    if {$row % 2} {
+        getcell abeclamp_bigfet_row v child 0 0 parent 0 [um $y]
+    } else {
+        getcell abeclamp_bigfet_row child 0 0 parent 0 [um $y]
+    }
+}
+set top_y [expr {($rows - 1) * $row_pitch}]
+
+# ------------------------------------------------------------------------------
+# Strap bands and end buses
+# ------------------------------------------------------------------------------
+
+# Band 0 lies under row 0 and band 10 over row 9, each serving one row.
+# Bands in between serve two rows. Even bands are VSS, odd bands VDD.
+lassign $bus_vss vss_x0 vss_x1
+lassign $bus_vdd vdd_x0 vdd_x1
+lassign $bus_y bus_y0 bus_y1
+# Buses, metal 4 under metal 5, on both sides
+set buses {}
+foreach {x0 x1} [list $vss_x0 $vss_x1 $vdd_x0 $vdd_x1] {
+    lappend buses -$x1 -$x0 $x0 $x1
+}
+foreach {x0 x1} $buses {
+    rect m4 $x0 $bus_y0 $x1 $bus_y1
+    rect m5 $x0 $bus_y0 $x1 $bus_y1
+}
+
+set bands {}
+for {set band 0} {$band <= $rows} {incr band} {
+    set y0 [expr {$band == 0 ? -$half - 1.0 : ($band - 1) * $row_pitch + $band_gap}]
+    set y1 [expr {$band == $rows ? $top_y + $half + 1.0 : $band * $row_pitch - $band_gap}]
+    set served [expr {($band == 0 || $band == $rows) ? 1 : 2}]
+    if {$band % 2} {
+        set net VDD
+        lassign $bus_vdd bus_x0 bus_x1
+    } else {
+        set net VSS
+        lassign $bus_vss bus_x0 bus_x1
+    }
+    rect m2 -$band_x $y0 $band_x $y1
+    rect m3 -$bus_x1 $y0 $bus_x1 $y1
+    set y0 [expr {$y0 + 0.05}]
+    set y1 [expr {$y1 - 0.05}]
+    set via2 [contact via2 [expr {-$band_x + 0.1}] $y0 [expr {$band_x - 0.1}] $y1]
+    set via3 [expr {2 * [contact via3 [expr {$bus_x0 + 0.1}] $y0 [expr {$bus_x1 - 0.1}] $y1]}]
+    contact via3 [expr {-$bus_x1 + 0.1}] $y0 [expr {-$bus_x0 - 0.1}] $y1
+    lappend bands [list $net $served [expr {$y1 - $y0 + 0.1}] [expr {($bus_x0 + $bus_x1) / 2}] $via2 $via3]
+}
+
+foreach {x0 x1} $buses {
+    contact via4 [expr {$x0 + 0.2}] [expr {$bus_y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$bus_y1 - 0.2}]
+}
+
+# ------------------------------------------------------------------------------
+# Gate bus, n-well tap and p+ guard ring
+# ------------------------------------------------------------------------------
+
+set gate_y0 [expr {-$half - 0.435}]
+set gate_y1 [expr {$top_y + $half + 0.435}]
+rect m1 $gate_x0 $gate_y0 $gate_x1 $gate_y1
+rect m1 [expr {-$gate_x1}] $gate_y0 [expr {-$gate_x0}] $gate_y1
+
+# The row rings are n-tap on local interconnect only; one metal 1 strip on
+# the bottom ring carries the NW port.
+set tap_y [expr {-$row_pitch / 2}]
+rect m1 -20.06 [expr {$tap_y - 0.115}] 20.06 [expr {$tap_y + 0.115}]
+rect mcon -20 [expr {$tap_y - 0.085}] 20 [expr {$tap_y + 0.085}]
+
+lassign $ring_side ring_x0 ring_x1
+lassign $ring_y ring_b0 ring_b1 ring_t0 ring_t1
+foreach {x0 y0 x1 y1} [list -$ring_x1 $ring_b0 $ring_x1 $ring_b1  -$ring_x1 $ring_t0 $ring_x1 $ring_t1 \
+                            -$ring_x1 $ring_b0 -$ring_x0 $ring_t1  $ring_x0 $ring_b0 $ring_x1 $ring_t1] {
+    rect psd $x0 $y0 $x1 $y1
+    rect m1 $x0 $y0 $x1 $y1
+    rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect mcon [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+}
+
+# Ring to the VSS buses where they cross its top and bottom sides
+foreach {y0 y1} [list $ring_b0 $ring_b1 $ring_t0 $ring_t1] {
+    foreach {x0 x1} [list $vss_x0 $ring_x1 -$ring_x1 -$vss_x0] {
+        foreach layer {via1 via2 via3} {
+            rect $layer [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set index 1
+foreach {name layer x0 y0 x1 y1} [list \
+    VDD m5 $vdd_x0 $bus_y0 $vdd_x1 $bus_y1 \
+    NW  m1 -20 [expr {$tap_y - 0.115}] 20 [expr {$tap_y + 0.115}] \
+    A   m1 $gate_x0 $gate_y0 $gate_x1 $gate_y1 \
+    VSS m5 $vss_x0 $bus_y0 $vss_x1 $bus_y1] {
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+select top cell
+set bbox [box values]
+puts [format "abeclamp_bigfet: %.2f x %.2f um" [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 200.0}] \
+    [expr {([lindex $bbox 3] - [lindex $bbox 1]) / 200.0}]]
+save abeclamp_bigfet
+gds write abeclamp_bigfet.gds
+
+# ------------------------------------------------------------------------------
+# Strap resistance
+# ------------------------------------------------------------------------------
+
+# Extraction is capacitance only, so the contacts, vias and straps of each
+# side are summed here. Every finger of a side is in parallel. A band is fed
+# from both ends, so it adds R/12 under its evenly spread load, weighted by
+# the square of its share of the side's current. The buses are taken as fed
+# from both ends by the macro's supply rails.
+proc parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
+
+proc strap_resistance {net figures} {
+    global rows fingers width strip_half band_x bands bus_y row_pitch
+    set strips [expr {$rows * ($net eq "VDD" ? $fingers / 2 + 1 : $fingers / 2)}]
+    set sheet_strap [parallel [dict get $figures allm2] [dict get $figures allm3]]
+    set sheet_bus   [parallel [dict get $figures allm4] [dict get $figures allm5]]
+    set part [dict create]
+
+    dict set part licon [expr {[dict get $figures pdc] / ($strips * $::licon_cuts)}]
+    dict set part mcon  [expr {[dict get $figures mcon] / ($strips * $::mcon_cuts)}]
+    dict set part m1    [expr {[dict get $figures allm1] * $width / 2 / (2 * $strip_half) / 3 / $strips}]
+    dict set part via1  [expr {[dict get $figures m2c] / ($strips * $::via1_cuts)}]
+
+    set strap 0.0
+    set via2 0
+    set via3 0
+    foreach band $bands {
+        lassign $band band_net served band_width bus_x band_via2 band_via3
+        if {$band_net ne $net} continue
+        set share [expr {double($served) / $rows}]
+        set along [expr {$sheet_strap * 2 * $band_x / $band_width / 12}]
+        set out   [expr {[dict get $figures allm3] * ($bus_x - $band_x) / $band_width / 2}]
+        set strap [expr {$strap + $share * $share * ($along + $out)}]
+        incr via2 $band_via2
+        incr via3 $band_via3
+    }
+    dict set part via2  [expr {[dict get $figures m3c] / $via2}]
+    dict set part strap $strap
+    dict set part via3  [expr {[dict get $figures via3] / $via3}]
+
+    set bus_x [expr {$net eq "VDD" ? $::bus_vdd : $::bus_vss}]
+    set bus_width  [expr {[lindex $bus_x 1] - [lindex $bus_x 0]}]
+    set bus_length [expr {[lindex $bus_y 1] - [lindex $bus_y 0]}]
+    dict set part bus   [expr {$sheet_bus * $bus_length / $bus_width / 24}]
+    dict set part via4  [expr {[dict get $figures via4] / (2 * $::via4_cuts)}]
+
+    set total 0.0
+    dict for {name value} $part { set total [expr {$total + $value}] }
+    dict set part total $total
+    return $part
+}
+
+set bus_width [expr {[lindex $bus_vss 1] - [lindex $bus_vss 0]}]
+set via4_cuts [expr {[cuts_along via4 [expr {$bus_width - 0.4}]] * \
+                     [cuts_along via4 [expr {[lindex $bus_y 1] - [lindex $bus_y 0] - 0.4}]]}]
+
+foreach {corner variant} {typical () high (hrhc)} {
+    set figures [kit_resistance $variant]
+    foreach net {VDD VSS} {
+        set part [strap_resistance $net $figures]
+        set line [format "strap %-3s %-7s %.4f Ohm:" $net $corner [dict get $part total]]
+        dict for {name value} $part {
+            if {$name ne "total"} { append line [format " %s %.4f" $name $value] }
+        }
+        puts $line
+    }
+}
+puts [format "cuts a finger strip: licon %d, mcon %d, via1 %d" $licon_cuts $mcon_cuts $via1_cuts]
+
+# ------------------------------------------------------------------------------
+# Merged extraction
+# ------------------------------------------------------------------------------
+
+# Capacitance only, flat, with the parallel fingers merged into one device
+load abeclamp_bigfet
+extract do local
+extract all
+ext2spice format ngspice
+ext2spice cthresh 0
+ext2spice hierarchy off
+ext2spice merge aggressive
+ext2spice subcircuit top on
+ext2spice -o abeclamp_bigfet.spice
+
+quit -noprompt
