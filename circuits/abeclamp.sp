@@ -9,9 +9,9 @@ xbigfet    SRC VDD A DRN           abeclamp_bigfet
 xpad       PAD GATE VDD VSS        abeclamp_pad
 
 * BigFET contacts and straps
-* Estimated wire loads, 0.075 Ohm a side: about 10,000 licons at 600 Ohm in
-* parallel plus the metal 3 straps over the rows.
-rstrap_vdd  VDD SRC  0.075
-rstrap_vss  DRN VSS  0.075
+* Contact, via and strap resistance of each side at the kit's high figures,
+* as printed by layout/abeclamp_bigfet.tcl (0.108 and 0.105 Ohm at typical).
+rstrap_vdd  VDD SRC  0.156
+rstrap_vss  DRN VSS  0.152
 
 .ends abeclamp

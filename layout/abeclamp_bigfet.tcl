@@ -163,7 +163,7 @@ for {set band 0} {$band <= $rows} {incr band} {
         set net VSS
         lassign $bus_vss bus_x0 bus_x1
     }
-    rect m2 -$band_x $y0 $band_x $y1
+    rect m2 -$bus_x1 $y0 $bus_x1 $y1
     rect m3 -$bus_x1 $y0 $bus_x1 $y1
     set y0 [expr {$y0 + 0.05}]
     set y1 [expr {$y1 - 0.05}]
@@ -197,6 +197,7 @@ lassign $ring_y ring_b0 ring_b1 ring_t0 ring_t1
 foreach {x0 y0 x1 y1} [list -$ring_x1 $ring_b0 $ring_x1 $ring_b1  -$ring_x1 $ring_t0 $ring_x1 $ring_t1 \
                             -$ring_x1 $ring_b0 -$ring_x0 $ring_t1  $ring_x0 $ring_b0 $ring_x1 $ring_t1] {
     rect psd $x0 $y0 $x1 $y1
+    rect li $x0 $y0 $x1 $y1
     rect m1 $x0 $y0 $x1 $y1
     rect psc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect mcon [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
@@ -205,6 +206,8 @@ foreach {x0 y0 x1 y1} [list -$ring_x1 $ring_b0 $ring_x1 $ring_b1  -$ring_x1 $rin
 # Ring to the VSS buses where they cross its top and bottom sides
 foreach {y0 y1} [list $ring_b0 $ring_b1 $ring_t0 $ring_t1] {
     foreach {x0 x1} [list $vss_x0 $ring_x1 -$ring_x1 -$vss_x0] {
+        rect m2 $x0 $y0 $x1 $y1
+        rect m3 $x0 $y0 $x1 $y1
         foreach layer {via1 via2 via3} {
             rect $layer [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
         }
@@ -265,7 +268,7 @@ proc strap_resistance {net figures} {
         if {$band_net ne $net} continue
         set share [expr {double($served) / $rows}]
         set along [expr {$sheet_strap * 2 * $band_x / $band_width / 12}]
-        set out   [expr {[dict get $figures allm3] * ($bus_x - $band_x) / $band_width / 2}]
+        set out   [expr {$sheet_strap * ($bus_x - $band_x) / $band_width / 2}]
         set strap [expr {$strap + $share * $share * ($along + $out)}]
         incr via2 $band_via2
         incr via3 $band_via3
