@@ -118,12 +118,11 @@ save abeclamp_bigfet_row
 # Rows
 # ------------------------------------------------------------------------------
 
-# Odd rows are flipped, so the VDD halves of rows 2k+1 and 2k+2... face each
-# other and share one strap band.
+# Odd rows are flipped, so the facing halves of neighbouring rows are on the
+# same net and share one strap band.
 load abeclamp_bigfet
 for {set row 0} {$row < $rows} {incr row} {
     set y [expr {$row * $row_pitch}]
-    box values 0 [um $y] 0 [um $y]
     if {$row % 2} {
         getcell abeclamp_bigfet_row v child 0 0 parent 0 [um $y]
     } else {
@@ -136,11 +135,10 @@ set top_y [expr {($rows - 1) * $row_pitch}]
 # Strap bands and end buses
 # ------------------------------------------------------------------------------
 
-# Band 0 lies under row 0 and band 10 over row 9, each serving one row.
-# Bands in between serve two rows. Even bands are VSS, odd bands VDD.
 lassign $bus_vss vss_x0 vss_x1
 lassign $bus_vdd vdd_x0 vdd_x1
 lassign $bus_y bus_y0 bus_y1
+
 # Buses, metal 4 under metal 5, on both sides
 set buses {}
 foreach {x0 x1} [list $vss_x0 $vss_x1 $vdd_x0 $vdd_x1] {
@@ -151,6 +149,8 @@ foreach {x0 x1} $buses {
     rect m5 $x0 $bus_y0 $x1 $bus_y1
 }
 
+# Band 0 lies under row 0 and band 10 over row 9, each serving one row.
+# Bands in between serve two rows. Even bands are VSS, odd bands VDD.
 set bands {}
 for {set band 0} {$band <= $rows} {incr band} {
     set y0 [expr {$band == 0 ? -$half - 1.0 : ($band - 1) * $row_pitch + $band_gap}]
@@ -242,14 +242,16 @@ gds write abeclamp_bigfet.gds
 # ------------------------------------------------------------------------------
 
 # Extraction is capacitance only, so the contacts, vias and straps of each
-# side are summed here. Every finger of a side is in parallel. A band is fed
+# side are summed here. Every finger of a side is in parallel, and its metal 1
+# strip carries the far half of its current to its vias. Local interconnect
+# only joins each licon to the mcon above it and is left out. A band is fed
 # from both ends, so it adds R/12 under its evenly spread load, weighted by
 # the square of its share of the side's current. The buses are taken as fed
 # from both ends by the macro's supply rails.
 proc parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
 
 proc strap_resistance {net figures} {
-    global rows fingers width strip_half band_x bands bus_y row_pitch
+    global rows fingers width strip_half band_x bands bus_y
     set strips [expr {$rows * ($net eq "VDD" ? $fingers / 2 + 1 : $fingers / 2)}]
     set sheet_strap [parallel [dict get $figures allm2] [dict get $figures allm3]]
     set sheet_bus   [parallel [dict get $figures allm4] [dict get $figures allm5]]
@@ -312,7 +314,6 @@ puts [format "cuts a finger strip: licon %d, mcon %d, via1 %d" $licon_cuts $mcon
 
 # Capacitance only, flat, with the parallel fingers merged into one device
 load abeclamp_bigfet
-extract do local
 extract all
 ext2spice format ngspice
 ext2spice cthresh 0
