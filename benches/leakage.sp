@@ -13,7 +13,7 @@
 * Macro and protected domain, PAD at VSS
 xdut   vdd 0 0 gate  abeclamp
 cdom   vdd 0  {cdomain}
-xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Supply, 10 us ramp and 10 us hold
 * The current comes from a transient because a failed operating point would

@@ -14,7 +14,7 @@
 * Macro, domain and input-device load
 xdut   vdd 0 pad gate  abeclamp
 cdom   vdd 0  {cdomain}
-xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=10.58 ps=10.58
+xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TLP, 50 Ohm, 2 ns edges, 100 ns flat
 vtlp   src 0  pulse(0 {vtlp} 1n 2n 2n 100n 1)

@@ -9,7 +9,7 @@
 * 1 V of source-gate drive, which is all that a glitch couples in at -40 C.
 * 24 fingers of 5 um, drains inside.
 xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=120 l=0.25 nf=24
-+    ad=17.4 as=18.85 pd=6.96 ps=17.54
++    ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * Mn, pull-down of A
 * 30 um pulls node A down in a few ns against Rn at about 0.6 V of gate
@@ -17,7 +17,7 @@ xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=120 l=0.25 nf=24
 * ring with a 1 nF domain. L of 0.18 um keeps its off current at 1.98 V,
 * 85 C under 1 nA. Six fingers of 5 um, drains inside.
 xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=30 l=0.18 nf=6
-+    ad=4.35 as=5.8 pd=1.74 ps=12.32
++    ad=4.35 as=5.8 pd=31.74 ps=42.32
 
 * Rp, holds B at VSS
 * About 95 kOhm, so the string carries Vthn/Rp, under 10 uA, at the holding

@@ -59,6 +59,6 @@ xsdn   VSS  GATE sky130_fd_pr__diode_pw2nd_05v5_nvt  area=20.25 perim=18      rs
 * currents. At ss_cold the gate peaks 0.19 V above the rail, against 0.27 V at
 * half the width and 0.13 V at 2.5 times.
 xsw    GATE A    VDD VDD  sky130_fd_pr__pfet_01v8   w=4 l=0.25 nf=2
-+      ad=0.58 as=1.16 pd=0.58 ps=5.16
++      ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 .ends abeclamp_pad

@@ -34,7 +34,7 @@ def area_of(path, cell_name):
     return box.width(), box.height()
 
 
-def render(path, cell_name, png, pixels):
+def render(path, cell_name, png, width, height):
     """Write a PNG of the cell with the kit's layer colours."""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
@@ -50,7 +50,7 @@ def render(path, cell_name, png, pixels):
         shown.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, pixels, pixels)
+    view.save_image(png, width, height)
 
 
 def main():
@@ -63,7 +63,9 @@ def main():
 
     try:
         width, height = area_of(args.gds, args.cell)
-        render(args.gds, args.cell, args.png, args.pixels)
+        # Picture in the block's own proportions, plus a small margin
+        rows = max(100, round(args.pixels * height / width * 1.05))
+        render(args.gds, args.cell, args.png, args.pixels, rows)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"render: {error}", file=sys.stderr)
         return 1
