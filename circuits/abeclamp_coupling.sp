@@ -5,10 +5,11 @@
 .subckt abeclamp_coupling VDD A VSS
 
 * Rn, VDD to A
-* About 4.9 kOhm at typical, so node A (10 pF) recovers with about 50 ns.
-* A slower A lets a 1 nF domain ring in the holding loop, because A tracks
-* the rail through the BigFET's gate-to-well capacitance.
-xrn  VDD A  VSS  sky130_fd_pr__res_high_po  w=0.35 l=4
+* About 3.7 kOhm at typical, so node A (10 pF) recovers with about 40 ns,
+* and within 50 ns at high resistance. A slower A lets a 1 nF domain ring in
+* the holding loop, because A tracks the rail through the BigFET's
+* gate-to-well capacitance.
+xrn  VDD A  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.75
 
 * Ct, A to VSS
 * MIM over the array, 5.4 pF, more than the BigFET's gate to VDD, so the

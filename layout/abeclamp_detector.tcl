@@ -48,7 +48,7 @@ proc place {cell x y {orient 0}} {
 # Devices
 # ------------------------------------------------------------------------------
 
-set rn_length 4
+set rn_length 2.75
 
 set cell(rn) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rn_length]]
 set cell(rp) [device sky130_fd_pr__res_high_po_0p35 {w 0.35 l 47.5 nx 2}]

@@ -43,7 +43,7 @@ status=0
 for view in schematic extracted; do
     flag=""
     [ "$view" = schematic ] && flag="--schematic"
-    command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 2 $flag --out $scratch/$view"
+    command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
     {
         echo
         echo "== $view"
