@@ -3,12 +3,13 @@
 # ==============================================================================
 
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN    := abeclamp_detector abeclamp_bigfet
 
-.PHONY: all layout signoff crossings test pytest pending clean
+.PHONY: all layout pictures signoff crossings test pytest pending clean
 
 all: signoff
 
@@ -19,6 +20,12 @@ layout: $(DRAWN:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
+# Pictures of the drawn blocks for the documents, from their GDS
+pictures: $(DRAWN:%=doc/%.png)
+
+doc/%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $* $@
 
 # Sign-off on every configuration, then the open items
 signoff: layout

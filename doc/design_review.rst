@@ -11,10 +11,14 @@ abeclamp design review record
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. A second reading of the plan and the
-specification raised one more case against the holding bench. The table
-below keeps every finding, the fix taken in this design, and the test or run
-that covers it. Figures are from the schematic at the run named in the
-README's results table, unless a row says otherwise.
+specification raised one more case against the holding bench. Before the
+layout work, the plan of the drawn core and the model was read again by a
+reviewer who had the landed schematic, and that review ran the schematic at
+the crossings and on stimuli outside the benches (findings 12 to 18). The
+table below keeps every finding, the fix taken in this design, and the test
+or run that covers it. Figures are from the run named in the README's
+results table, with the detector and BigFET extracted and the pad cell on
+its schematic, unless a row says otherwise.
 
 2 Findings
 ==========
@@ -67,27 +71,31 @@ coverage.
      - Contact and strap resistance is invisible to a capacitance-only
        extraction and skews the 2 A rail by about 0.4 V.
      - Medium
-     - The top level carries two estimated wire loads of 0.075 Ohm. The
-       layout script that computes them from geometry is not built yet.
-     - Every TLP row; the layout items on the pending list.
+     - The BigFET's layout script computes each side's contacts, vias and
+       straps from its own geometry, and the top level carries its figures
+       at the kit's high resistance (0.156 and 0.152 Ohm). They exceed the
+       0.15 Ohm budget (finding 20).
+     - Every TLP row, with the printed figures in the top level.
    * - 6
      - A missing via in a multi-via strap still passes LVS.
      - Medium
-     - The planted layout fault removes Mn's gate contact instead.
-     - Not built yet (pending, with the layout).
+     - The planted layout fault removes the via from Mn's gate bars to B.
+     - mn_gate_open, caught by lvs of the detector's configuration.
    * - 7
      - Extracted rows read as judged on schematics only.
      - Clarified
-     - Once drawn, both blocks get their layout keys, so every row runs on
-       the extracted blocks.
-     - Not built yet (pending, with the layout).
+     - Both drawn blocks have their layout keys, so every row runs on the
+       extracted detector and BigFET, and each block has a configuration of
+       kind analog with its one row.
+     - signoff/abeclamp.toml, abeclamp_detector.toml and
+       abeclamp_bigfet.toml.
    * - 8
      - res_high_po's body terminal had no port, so LVS of the detector
        would fail.
      - Low
      - abeclamp_coupling has ports VDD A VSS, and every res_high_po body is
        on VSS.
-     - The circuits as written; LVS once drawn (pending).
+     - lvs of the drawn detector.
    * - 9
      - The pad gate cannot be held 0.7 V above the rail with a small
        secondary resistor, and not at -40 C at all.
@@ -111,3 +119,69 @@ coverage.
        the holding voltage within 5 ns, and the on ratio is 0.935 there.
        The row's window and limit are unchanged.
      - holding_stays_on and holding_loop_settled at cdomain = 1 nF.
+   * - 12
+     - With n-taps only in a ring around the BigFET, the middle of each
+       54 um row and the inner rows lie more than 15 um from a tap (LU.3).
+     - High
+     - Each row has an n-tap ring of its own, shared with the next row, so
+       an n-tap stripe runs beside every row.
+     - drc of abeclamp_bigfet.toml, zero errors in both decks.
+   * - 13
+     - An extracted BigFET of 1000 fingers makes every bench about 100 times
+       slower, so the sign-off would run for hours.
+     - High
+     - The BigFET is simulated from its own extraction with the parallel
+       fingers merged by Magic (one device, m = 1000, with all of Magic's
+       capacitance). The detector stays on signoff's extraction.
+     - CI time in the README; every row on the extracted core.
+   * - 14
+     - A 0.2 ns rail edge stalls ngspice at the primary down diode's
+       sidewall step when the falling rail pulls the pad below VSS.
+     - Medium
+     - Primary down diode changed to pw2nd_05v5_nvt, 400 um2.
+     - fast_edge bench and its row fast_edge_release at every corner.
+   * - 15
+     - A missed stretch row cannot stand under a signoff key, because
+       signoff reports it as a note.
+     - Medium
+     - A missed stretch figure is listed on signoff/pending under a key
+       without a colon, with its best figure.
+     - signoff/pending as printed by CI.
+   * - 16
+     - Above about 2 nF the rail behind 50 Ohm reaches the holding voltage
+       only after 10 ns, so a sweep with the fixed windows would show a
+       false release.
+     - Medium
+     - The sweep's windows will start a fixed time after the rail first
+       reaches the holding voltage.
+     - The cdomain sweep, not built yet (pending).
+   * - 17
+     - Under a layout fault signoff reaches only nets labelled in the top
+       cell, and three benches probe node B.
+     - Low
+     - B and K are labelled on metal in the detector's top cell.
+     - The faults check on the drawn detector (rn_tenfold and
+       diode_dropped run with B probed).
+   * - 18
+     - The pad-gate stretch row was judged out of reach on junctions alone.
+     - Low, stretch
+     - Active secondary: a pfet_01v8 from the gate to VDD whose gate is
+       node A.
+     - pad_gate_overshoot, met at every corner and crossing.
+   * - 19
+     - On the extracted core the 1 nF holding loop settled to 5.9 % at the
+       ff, 85 C, passives-high crossing, and the fast-edge release missed
+       there, because node A recovered through Rn too slowly.
+     - Medium
+     - Rn cut from 4.9 to 3.7 kOhm. The crossing is a fifth corner of the
+       sign-off configuration. The dropped-diode fault is now caught by
+       17 mV (failure note 1.9).
+     - holding_loop_settled and fast_edge_release at ff_hot_phi;
+       runs/crossings.txt.
+   * - 20
+     - The contacts, vias and straps of the drawn BigFET come to 0.31 Ohm
+       at high resistance, against a budget of 0.15 Ohm.
+     - Low
+     - None yet. Every binding row is met. The 2 A stretch row misses at
+       the sf, 85 C crossing (4.52 V) and is listed.
+     - The BigFET script's printout; rail_2a; signoff/pending.

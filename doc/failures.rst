@@ -9,8 +9,10 @@ abeclamp design failures
 1 Failures
 ==========
 
-Each note gives what was seen, its cause and the fix. Figures are from the
-schematic, run with ``signoff sim`` at the corner named.
+Each note gives what was seen, its cause and the fix. Figures in sections
+1.1 to 1.7 are from the schematic, run with ``signoff sim`` at the corner
+named. Later notes say whether a figure comes from the schematic or from the
+extracted detector and BigFET.
 
 1.1 Pad-cell diodes stop ngspice on a falling edge
 --------------------------------------------------
@@ -36,9 +38,16 @@ the run finish, and none of the simulator options tried (gear integration,
 tolerances, gmin, rshunt) did. The secondary down diode is
 now the kit's native-threshold n+ diode (pw2nd_05v5_nvt), whose step is at
 0.5 V, as a small 4.5 um square. The primary down diode stays pw2nd_05v5.
-Every testbench runs through with it, but a testbench that pulls the pad
-itself below -0.1 V may stop again. The model gives the primary diodes no series resistance, so
-the pad voltage under a zap is somewhat understated.
+Every testbench ran through with it, until the fast_edge bench (a 2 A pulse
+with 0.2 ns edges on a powered rail, PAD at VSS through 1 kOhm) pulled the
+pad itself to -0.1 V through the primary up diode and stopped at 15.3 ns
+at tt. The primary down diode is now pw2nd_05v5_nvt as well, at 400 um2 so
+that it still drops only 1.15 V at 1 A (1.17 V at ss_cold, against 0.94 and
+0.99 V for the 200 um2 pw2nd_05v5 it replaces). fast_edge now runs in about
+1.5 s at every corner. The price is about a third more pad capacitance
+(0.33 pF for the down diode at 0.9 V, typical). The model gives the primary
+diodes no series resistance, so the pad voltage under a zap is somewhat
+understated.
 
 1.3 Clamp misses the glitch at coupling gain 0.64
 -------------------------------------------------
@@ -91,5 +100,106 @@ missed at ss_cold (0.874 V). The gate peaks on the falling edge of the zap,
 when the clamp pulls VDD down faster than the gate discharges, so the figure
 is set by the secondary up diode at tens of uA. Three sizing attempts,
 recorded under runs/, reached 0.830 V at best, and each doubling of the
-diode's perimeter takes only about 21 mV off. The row stays on the pending
-list with its best figure.
+diode's perimeter takes only about 21 mV off. That analysis covered
+junctions only. A fourth attempt (runs/pad_gate_overshoot_attempt4.txt)
+added a 4/0.25 um pfet_01v8 from the gate to VDD whose gate is node A, off
+in standby and on while the clamp holds A low. It is not limited by a
+forward drop, and the row is now met at every corner and crossing (0.19 V at
+ss_cold). Leakage, glitch and power-on figures rose by under 2 %, because
+its gate loads node A and its drain junction adds one gmin.
+
+1.8 Fast falling rail leaves the BigFET on
+------------------------------------------
+
+On the fast_edge bench the 0.2 ns falling edge couples node A below VSS
+(-0.39 V at ff_hot in a scratch copy of the bench), so the BigFET keeps conducting after the latch has
+released and draws from the supply until A recovers through Rn. With Rn at
+4.9 kOhm the rail was still 206 mV (schematic) and 196 mV (extracted
+detector and BigFET) below the supply 30 ns after the edge at the ff, 85 C,
+passives-high crossing, against 180 mV, and for a few
+nanoseconds it dipped to 1.40 V at ff_hot. The cut of Rn in section 1.9
+brought the 30 ns figure to 139 mV at that crossing (extracted detector and
+BigFET). The dip itself is kept as a figure of the bench and an application
+note, because only a slower node A would remove it.
+
+1.9 Holding loop settles slowly on the extracted core
+-----------------------------------------------------
+
+With the detector and BigFET extracted, ripple_pct with a 1 nF domain rose
+from 3.4 % to 4.2 % at ff_hot and to 5.9 % at the ff, 85 C, passives-high
+crossing, against 5 %. The rail is not ringing. The initial overshoot pulls
+A to 0 V, the BigFET discharges the domain below the holding voltage, and
+A then recovers through Rn with about 66 ns at high resistance, so the
+recovery overshoot falls inside the 30 to 90 ns window. The extracted
+wiring adds about 0.5 pF to node A. Rn was cut from 4 um to 2.75 um of
+res_high_po (4.9 to 3.7 kOhm at typical), which brings node A within the
+planned 50 ns at every corner. In a sweep of Rn's length over the four
+corners and seven crossings (scratch copies of the extracted tlp_hold runs,
+1 nF), the worst ripple was 4.22 % at 2.5 um, 4.15 % at 2.75 um, 4.60 % at
+3 um and 5.93 % at 4 um. The crossing is now a fifth corner of the
+sign-off configuration.
+
+Lower Rn needs more current from Mn to hold A, so the holding voltage rose
+by about 25 mV (2.722 V at ff_hot, extracted). The dropped-diode fault now
+gives 2.083 V, so the holding-voltage floor catches it by 17 mV instead of
+43 mV.
+
+1.10 Standby current of the merged BigFET
+-----------------------------------------
+
+The standby current at tt rose from 0.094 nA on the schematic to 1.9 nA on
+the extracted BigFET. ngspice puts its minimum conductance (1 pS) across
+each junction of each device, and the merged extraction is one finger
+repeated with m=1000, so 1000 such conductances at 1.8 V add about 1.8 nA.
+The schematic's ten rows add it only ten times. Scratch runs of ten rows of
+m=100 gave the same figure as the extraction. It is a floor of the
+simulator, not a leak of the device, and both leakage rows keep a wide
+margin, so nothing was changed.
+
+1.11 Junction perimeters left out the gate edges
+------------------------------------------------
+
+The hand-written pd and ps of every MOS device left out the gate edges,
+while the kit's models take perimeters with the gate edges included
+(permod = 1) and subtract them, so the schematic's sidewall junctions came
+out as zero. Every pd and ps now includes them. The effect on the figures
+was about 0.1 % of the standby current.
+
+1.12 Detector layout
+--------------------
+
+The kit's MIM generator clamps a plate to 30 um a side unless its size
+limits are given, so the script passes them for the single 52 um plate.
+Below L = 0.26 um the MOS generator contacts each gate on its own,
+alternately at the top and the bottom, and leaves them apart, so the script
+draws a metal 1 bar over each row of gate contacts. A cell placed with a
+rotation of 180 degrees is referenced at its corner before rotation, which
+first put the MIM off the block. Labels became ports only with
+``port make`` right after each label.
+
+1.13 BigFET layout
+------------------
+
+The first drawing failed li.5 at the tap ring corners, where the contacts
+were painted side by side and the local interconnect was no wider than a
+contact, and m3.4 at the stacks from the ring to the buses, where metal 3
+was only as wide as the vias. Both were mended by painting the whole ring
+width and the whole crossing first. The kit's generator puts a drain on
+strip 0, so the 51 even strips are taken as the source side to keep the
+drains inside.
+
+1.14 Contact and strap resistance over its budget
+-------------------------------------------------
+
+The BigFET's script computes 0.108 Ohm on the VDD side and 0.105 Ohm on the
+VSS side at typical, and 0.156 and 0.152 Ohm at the kit's high figures,
+against a budget of 0.15 Ohm for both sides together. The licons are three
+quarters of it: a 0.29 um strip holds one column of 14 licons, so each side
+has about 7,000 at 585 Ohm (840 Ohm high). The top level carries the high
+figures at every corner, because the rows that bind are worst at the slow
+corners, which run with high resistance. Every binding row is met (rail at
+1 A 3.49 V at worst), but the 2 A stretch row rose from 4.13 V to 4.46 V at
+ss_hot and misses at the sf, 85 C crossing (4.52 V against 4.5 V). Two
+licon columns a strip would halve the licons' share and lengthen each row by
+about 60 %. That change has not been made.
+

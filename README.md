@@ -3,8 +3,8 @@
 abeclamp is a power-rail ESD clamp macro for the 1.8 V analog domain of an
 image-sensor chip on SKY130, with one sensor-input pad cell. It holds the rail
 at or below 4.0 V while it sinks a 1 A, 100 ns transmission-line pulse,
-ignores fast power-on edges and supply glitches once they end, and leaks well
-under a nanoampere in standby at typical.
+ignores fast power-on edges and supply glitches once they end, and leaks a
+few nanoamperes at most in standby.
 
 The clamp device is a 5000 um pfet_01v8 BigFET from VDD to VSS. Its gate,
 node A, is held at VDD by Rn. A fast edge on VDD couples A upward through the
@@ -13,7 +13,7 @@ capacitor Ct holds A toward VSS, so the BigFET and the sense PMOS Mp turn on.
 Mp drives a string of three isolated-NPN diodes into node B, which Rp holds at
 VSS. Once B passes the threshold of the pull-down Mn, Mn pulls A low and the
 clamp latches. The latch holds only while VDD is above the holding voltage
-(three diode drops plus Mn's gate voltage, 2.7 V at ff, 85 C), which is above
+(three diode drops plus Mn's gate voltage, 2.72 V at ff, 85 C), which is above
 the 1.98 V supply, so a power-on edge or a glitch that ends releases the clamp.
 The technique is that of "PMOS-based power-rail ESD clamp circuit with
 adjustable holding voltage controlled by ESD detection circuit" (C.-T. Yeh and
@@ -22,96 +22,153 @@ M.-D. Ker, Microelectronics Reliability, 2012).
 ## 1 Block diagram
 
 ```
- VDD ──┬─────────────┬────────────────────┬──────────────┬───────────── VDD
-       │             │                    │ S, NW        │
-      Rn          Mp ┤◄── A          A ──►┤ BigFET    up diode
-       │             │ K                  │ D            │
-   A ──┤             ▼ D1                 │       PAD ───┼──── Rsec ──┬── GATE
-       │             ▼ D2                 │              │            │
-       ├─── D Mn     ▼ D3                 │         down diode   secondary
-       │    G ◄──────┤ B                  │              │       diode pair
-      Ct            Rp                    │              │            │
-       │             │                    │              │            │
- VSS ──┴─────────────┴────────────────────┴──────────────┴────────────┴─ VSS
+ VDD ──┬─────────────┬────────────────────┬──────────────┬──────────┬─── VDD
+       │             │                    │ S, NW        │          │
+      Rn          Mp ┤◄── A          A ──►┤ BigFET    up diode   Msw ┤◄── A
+       │             │ K                  │ D            │          │
+   A ──┤             ▼ D1                 │       PAD ───┼── Rsec ──┼── GATE
+       │             ▼ D2                 │              │          │
+       ├─── D Mn     ▼ D3                 │         down diode  secondary
+       │    G ◄──────┤ B                  │              │     diode pair
+      Ct            Rp                    │              │          │
+       │             │                    │              │          │
+ VSS ──┴─────────────┴────────────────────┴──────────────┴──────────┴─── VSS
    coupling      feedback, diodes        bigfet              pad
 ```
 
 The macro is seven SPICE subcircuits under circuits/, listed in the table
-below. The five leaf blocks are given to the sign-off tool, and the two levels
-above are included by the testbenches.
+below. The detector and the BigFET are drawn by Magic scripts under layout/
+and signed off on their extracted netlists. The pad cell is signed off on
+its schematic, and the top level is included by the testbenches.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 4.9 kOhm), Ct (MIM, 5.4 pF) |
+| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.7 kOhm), Ct (MIM, 5.7 pF) |
 | abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 30/0.18 um), Rp (res_high_po, 95 kOhm) |
 | abeclamp_diodes | K B VSS | three diode-connected npn_05v5_W1p00L2p00 |
-| abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each |
-| abeclamp_pad | PAD GATE VDD VSS | primary diodes (pd2nw, pw2nd), 22 kOhm secondary resistor, secondary up diode (pd2nw) and native-threshold down diode (pw2nd_05v5_nvt) |
-| abeclamp_detector | VDD A VSS | coupling, feedback and diodes |
-| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and 0.075 Ohm estimated contact and strap loads on each side of the BigFET |
+| abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B and K labelled |
+| abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each; drawn |
+| abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 up, pw2nd_05v5_nvt down), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A) |
+| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and the BigFET's contact, via and strap resistance on each side (0.156 and 0.152 Ohm) |
+
+The two strap resistances are printed by layout/abeclamp_bigfet.tcl from its
+own geometry at the kit's high figures (0.108 and 0.105 Ohm at typical). The
+top level carries the high figures at every corner, because the rows that
+bind are worst at the slow corners, which run with high resistance.
 
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/abeclamp.toml` on
-2026-12-24 at commit 7274254. Every figure is from the schematic, simulated
-with junction areas and the estimated wire loads. No block is drawn yet, so
-the rows marked extracted are met on the schematic only. Each ESD figure is
-the mean from 30 to 90 ns of the pulse.
+2026-12-24 at commit 40db51c. The detector and the BigFET are simulated from
+their extracted netlists (capacitance only, with the strap resistance above)
+and the pad cell from its schematic, with junction areas. signoff labels each
+row "met on the schematic" because the pad cell is not drawn. Every ESD figure
+is the mean from 30 to 90 ns of the pulse. The rows are held at the four
+corners of the specification and at ff_hot_phi (ff, 1.98 V, 85 C, resistors
+and capacitors high), a crossing added as a fifth corner.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| function_typical: rail, 1 A TLP from PAD to VSS, typical | at most 4 | 3.106 | V | tt | met, schematic |
-| function_corners: rail, 1 A TLP from PAD to VSS | at most 4 | 3.462 | V | ss_cold | met, schematic |
-| rail_1a: rail, 1 A TLP from VDD to VSS | at most 4 | 3.462 | V | ss_cold | met, schematic |
-| holding_voltage: fast, 85 C | at least 2.1 | 2.698 | V | ff_hot | met, schematic |
-| holding_stays_on: least over mean clamp current, slow, -40 C | at least 0.5 | 0.935 | | ss_cold, 1 nF | met, schematic |
-| holding_loop_settled: rail peak to peak, 30 to 90 ns | at most 5 | 3.44 | % | ff_hot, 1 nF | met, schematic |
-| holding_voltage_mismatch: 10 samples, fast, 85 C | at least 2.1 | 2.695 | V | ff_hot | met, schematic |
-| rail_2a (stretch): rail, 2 A TLP | at most 4.5 | 4.125 | V | ss_hot | met, schematic |
-| pad_gate_overshoot (stretch): gate above rail | at most 0.7 | 0.874 | V | ss_cold | missed, schematic |
-| poweron_current: from 100 ns after a 2 ns ramp to 1.98 V | at most 100 | 26.8 | uA | ss_hot | met, schematic |
-| glitch_release: from 300 ns after the glitch | at most 10 | 1.33 | uA | ss_hot, 1 nF | met, schematic |
-| leakage_typical: 1.8 V, typical, 27 C | at most 200 | 0.094 | nA | tt | met, schematic |
-| leakage_hot: 1.98 V, fast, 85 C | at most 5000 | 3.54 | nA | ff_hot | met, schematic |
+| function_typical: rail, 1 A TLP from PAD to VSS, typical | at most 4 | 3.141 | V | tt | met |
+| function_corners: rail, 1 A TLP from PAD to VSS | at most 4 | 3.494 | V | ss_cold | met |
+| rail_1a: rail, 1 A TLP from VDD to VSS | at most 4 | 3.494 | V | ss_cold | met |
+| holding_voltage: fast, 85 C | at least 2.1 | 2.722 | V | ff_hot | met |
+| holding_stays_on: least over mean clamp current, slow, -40 C | at least 0.5 | 0.915 | | ss_cold, 1 nF | met |
+| holding_loop_settled: rail peak to peak, 30 to 90 ns | at most 5 | 4.14 | % | tt, 1 nF | met |
+| holding_voltage_mismatch: 10 samples, fast, 85 C | at least 2.1 | 2.717 | V | ff_hot | met |
+| rail_2a (stretch): rail, 2 A TLP | at most 4.5 | 4.459 | V | ss_hot | met |
+| pad_gate_overshoot (stretch): gate above rail | at most 0.7 | 0.186 | V | ss_cold | met |
+| poweron_current: from 100 ns after a 2 ns ramp to 1.98 V | at most 100 | 26.0 | uA | ff_hot_phi | met |
+| glitch_release: from 300 ns after the glitch | at most 10 | 0.80 | uA | ff_hot_phi, 1 nF | met |
+| leakage_typical: 1.8 V, typical, 27 C | at most 200 | 1.92 | nA | tt | met |
+| leakage_hot: 1.98 V, fast, 85 C | at most 5000 | 5.72 | nA | ff_hot | met |
+| fast_edge_release (own row): rail below the supply 30 ns after a 0.2 ns edge | at most 180 | 138.9 | mV | ff_hot_phi | met |
 | model_rail_1a: model against extracted transistors | at most 10 | | % | | not built, pending |
 
+Each drawn block also passes its own configuration of kind analog in the same
+run: `signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding
+voltage 2.722 V at ff_hot) and `signoff run signoff/abeclamp_bigfet.toml`
+(drc, lvs, pex, rail at 1 A 3.493 V at ss_cold), both SIGNOFF PASS.
+The standby figures include ngspice's minimum conductance across each
+junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V (failure
+note 1.10).
+
 The clamp's behaviour at the typical corner is shown by the figures below,
-printed by the same run's testbenches (schematic, tt, 1 pF domain unless
-noted).
-During the 1 A pulse node A is held at 0.69 V, so the BigFET is driven with
-2.4 V of source-gate voltage through the pulse. The glitch fires the latch
-and the clamp then releases, while the power-on edge draws a short current
-through the coupled BigFET but never lifts B to Mn's threshold.
+printed by the same run's testbenches (extracted detector and BigFET, tt,
+1 pF domain unless noted). During the 1 A pulse node A is held at 0.61 V, so
+the BigFET is driven with about 2.5 V of source-gate voltage. The glitch fires
+the latch and the clamp then releases, while the power-on edge draws a short
+current through the coupled BigFET but never lifts B to Mn's threshold.
 
 | Bench | Figure | tt | Unit |
 |---|---|---|---|
-| tlp_1a | rail_peak_v, 0 to 10 ns | 3.84 | V |
-| tlp_1a | gate_peak_v (node A), 0 to 10 ns | 1.83 | V |
-| tlp_1a | b_peak_v, 0 to 10 ns | 1.47 | V |
-| tlp_1a | gate_mean_v (node A), 30 to 90 ns | 0.69 | V |
-| glitch | clamp_peak_ma, 1 pF / 1 nF | 456 / 872 | mA |
-| glitch | b_peak_v, 1 pF | 1.57 | V |
-| glitch | current_ua from 300 ns after the glitch, 1 pF | 0.37 | uA |
-| poweron | clamp_peak_ma during the edge | 25.5 | mA |
-| poweron | b_peak_v | 0.23 | V |
-| poweron | current_ua from 100 ns after the edge | 18.5 | uA |
-| poweron | coupling_gain at 50 MHz | 0.431 | |
+| tlp_1a | rail_peak_v, 0 to 10 ns | 3.96 | V |
+| tlp_1a | gate_peak_v (node A), 0 to 10 ns | 1.82 | V |
+| tlp_1a | b_peak_v, 0 to 10 ns | 1.56 | V |
+| tlp_1a | gate_mean_v (node A), 30 to 90 ns | 0.61 | V |
+| glitch | clamp_peak_ma, 1 pF / 1 nF | 515 / 876 | mA |
+| glitch | b_peak_v, 1 pF | 1.63 | V |
+| glitch | current_ua from 300 ns after the glitch, 1 pF | 0.15 | uA |
+| poweron | clamp_peak_ma during the edge | 26.0 | mA |
+| poweron | b_peak_v | 0.36 | V |
+| poweron | current_ua from 100 ns after the edge | 15.6 | uA |
+| poweron | coupling_gain at 50 MHz | 0.433 | |
+| fast_edge | rail_min_v after the falling edge | 1.64 | V |
 
-The coupling gain is 0.39 to 0.45 over the four corners, below the 0.60 to
-0.70 first planned, because at 0.64 the latch missed the glitch at -40 C and
-a 1 nF domain rang in the holding loop. doc/failures.rst gives the cases and
-doc/design_review.rst the review record.
+The rail peak over the first 10 ns of the 1 A pulse is 4.19 V at worst
+(ss_cold), under the 5.0 V budget for thin oxide. The coupling gain is 0.395
+to 0.447 over the five corners, below the 0.60 to 0.70 first planned,
+because at 0.64 the latch missed the glitch at -40 C and a 1 nF domain rang in
+the holding loop. doc/failures.rst gives the cases and doc/design_review.rst
+the review record. The fast_edge bench shows one thing an
+integrator must know: when a pulse with a 0.2 ns falling edge ends on a
+powered rail, node A is coupled below VSS and the BigFET keeps drawing from
+the supply until A recovers through Rn, so behind 1 Ohm the rail dips to
+1.40 V at ff_hot for a few nanoseconds (failure note 1.8).
+
+The crossings of the specification's ranges (slow and cold with passives low,
+fast and hot at 1.62 V and with passives high, sf and fs at both
+temperatures) are run by `make crossings` on the schematic and on the
+extracted core, outside CI. runs/crossings.txt holds the record. Every
+binding row and the project's own row are met there on both. The stretch row
+rail_2a misses at the sf, 85 C crossing (4.521 V extracted) and is listed on
+signoff/pending.
+
+### 2.1 Layout
+
+The two drawn blocks are shown below, rendered from the GDS by
+layout/render.py (`make pictures`). Areas are the bounding boxes of the
+drawn cells.
+
+| Block | Size | Area |
+|---|---|---|
+| abeclamp_detector | 106.5 x 53.3 um | 5672 um2 |
+| abeclamp_bigfet | 95.0 x 73.0 um | 6935 um2 |
+
+![abeclamp_detector](doc/abeclamp_detector.png)
+
+![abeclamp_bigfet](doc/abeclamp_bigfet.png)
+
+The detector holds Rp and Rn at the left, the 52 um MIM of Ct, five metal 3
+trunks (VSS, A, VDD, K, B), Mn and Mp with a dummy finger at each end, and the
+three NPNs in one row. The BigFET has ten rows of 100 fingers with drains
+inside, metal 2 and 3 straps over the rows, an n-tap stripe between rows, a
+p+ ring on VSS, and metal 4 and 5 buses at both ends.
 
 ## 3 Use
 
-`make` runs `signoff run` on every configuration under signoff/ and then
-prints signoff/pending, the list of what is not met or not built yet. `make
-test` runs the Python tests with pytest first. `.ci/run` installs the Python
-packages and calls `make test`.
+`make` draws the detector and the BigFET into build/layout, runs `signoff
+run` on every configuration under signoff/, and then prints signoff/pending,
+the list of what is not met or not built yet. `make test` runs the Python
+tests with pytest first. `.ci/run` installs the Python packages, checks that
+the tools below are present, and calls `make test`.
 
 ```
-make          # sign-off, then signoff/pending
-make test     # pytest, then the same sign-off
+make              # draw, sign off, then signoff/pending
+make test         # pytest, then the same
+make layout       # draw both blocks into build/layout
+make pictures     # the layout PNGs under doc/
+make crossings    # every bench at the crossings, into runs/crossings.txt
 ```
 
 While designing, one bench runs at one corner with
@@ -119,19 +176,31 @@ While designing, one bench runs at one corner with
 
 The project needs `signoff`, the sign-off command of this workplace, which
 runs the benches at every corner and mismatch sample, holds each figure to the
-specification and plants the faults under tests/faults/. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-signoff/pending. The project also needs ngspice and the SKY130 kit under
-$PDK_ROOT, and Python 3 with numpy and pytest.
+specification, checks the drawn blocks (drc, lvs, pex) and plants the faults
+under tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failing item is on signoff/pending. The project also
+needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT,
+Python 3 with numpy and pytest, and a Python with the klayout module
+($PYTHON_EXE) for the pictures.
+
+The three planted faults are patches to the detector's layout script, each
+applied by signoff to a copy of the project and redrawn there.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| rn_tenfold | Rn drawn 36.2 um long instead of 2.75 um | poweron_current, 27.0 mA at ff_hot_phi |
+| diode_dropped | one NPN left out of the string | holding_voltage, 2.083 V at ff_hot |
+| mn_gate_open | the via from Mn's gate bars to B left out | lvs of abeclamp_detector |
 
 ## 4 Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | the seven subcircuits |
+| layout/ | Magic scripts of the detector and the BigFET, and the PNG renderer |
 | benches/ | ngspice testbenches and the poweron post script |
 | measure/ | coupling-gain measurement (numpy) |
 | tests/ | pytest tests, their inputs under tests/cases/, planted faults under tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| runs/ | records of sizing attempts on unmet rows |
-| doc/ | review record and design-failure notes |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| runs/ | the crossings record with its script and corners, and records of sizing attempts |
+| doc/ | review record, design-failure notes and layout pictures |
