@@ -44,9 +44,14 @@ for view in schematic extracted; do
     flag=""
     [ "$view" = schematic ] && flag="--schematic"
     command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
+    if [ "$view" = schematic ]; then
+        title="every block on its schematic"
+    else
+        title="detector and BigFET extracted, pad cell on its schematic"
+    fi
     {
         echo
-        echo "== $view"
+        echo "== $view: $title"
         echo "\$ $command"
     } >> "$record"
     $command >> "$record" 2>&1
