@@ -2,13 +2,14 @@
 # Makefile  Layout, sign-off and tests of the abeclamp macro
 # ==============================================================================
 
-PYTHON   ?= python3
+PYTHON     ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
-PDK_ROOT ?= /opt/pdk
+PDK_ROOT   ?= /opt/pdk
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN      := abeclamp_detector abeclamp_bigfet
+
 export PDK_ROOT
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN    := abeclamp_detector abeclamp_bigfet
 
 .PHONY: all layout pictures signoff crossings test pytest pending clean
 

@@ -180,8 +180,8 @@ specification, checks the drawn blocks (drc, lvs, pex) and plants the faults
 under tests/faults/. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is on signoff/pending. The project also
 needs ngspice, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT,
-Python 3 with numpy and pytest, and a Python with the klayout module
-($PYTHON_EXE) for the pictures.
+and Python 3 with numpy, pytest and the klayout module. The pictures are
+drawn by the Python in $PYTHON_EXE (/opt/eda/bin/python3 by default).
 
 The three planted faults are patches to the detector's layout script, each
 applied by signoff to a copy of the project and redrawn there.
