@@ -3,8 +3,8 @@
 abeclamp is a power-rail ESD clamp macro for the 1.8 V analog domain of an
 image-sensor chip on SKY130, with one sensor-input pad cell. It holds the rail
 at or below 4.0 V while it sinks a 1 A, 100 ns transmission-line pulse,
-ignores fast power-on edges and supply glitches once they end, and leaks a
-few nanoamperes at most in standby.
+ignores fast power-on edges and supply glitches once they end, and leaks
+under 10 nA in standby at every corner.
 
 The clamp device is a 5000 um pfet_01v8 BigFET from VDD to VSS. Its gate,
 node A, is held at VDD by Rn. A fast edge on VDD couples A upward through the
