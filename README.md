@@ -126,8 +126,9 @@ powered rail, node A is coupled below VSS and the BigFET keeps drawing from
 the supply until A recovers through Rn, so behind 1 Ohm the rail dips to
 1.40 V at ff_hot for a few nanoseconds (failure note 1.8). While a supply
 glitch holds node A low, the active secondary Msw ties the sensor gate to the
-rail, so the input reads near the rail for the length of the event (2.85 V at
-tt in a scratch copy of the glitch bench, against 0.80 V without Msw).
+rail, so the input reads near the rail for the length of the event (2.88 V at
+tt in a scratch copy of the glitch bench with the extracted core, against
+0.80 V with Msw removed).
 
 The crossings of the specification's ranges (slow and cold with passives low,
 fast and hot at 1.62 V and with passives high, sf and fs at both
