@@ -119,7 +119,7 @@ detector and BigFET) below the supply 30 ns after the edge at the ff, 85 C,
 passives-high crossing, against 180 mV, and for a few
 nanoseconds it dipped to 1.40 V at ff_hot. The cut of Rn in section 1.9
 brought the 30 ns figure to 139 mV at that crossing (extracted detector and
-BigFET). The dip itself is kept as a figure of the bench and an application
+BigFET), but the dip is still 1.41 V at ff_hot and 1.38 V at ss_hot. The dip itself is kept as a figure of the bench and an application
 note, because only a slower node A would remove it.
 
 1.9 Holding loop settles slowly on the extracted core

@@ -124,7 +124,7 @@ the review record. The fast_edge bench shows one thing an
 integrator must know: when a pulse with a 0.2 ns falling edge ends on a
 powered rail, node A is coupled below VSS and the BigFET keeps drawing from
 the supply until A recovers through Rn, so behind 1 Ohm the rail dips to
-1.40 V at ff_hot for a few nanoseconds (failure note 1.8). While a supply
+1.41 V at ff_hot and 1.38 V at ss_hot for a few nanoseconds (failure note 1.8). While a supply
 glitch holds node A low, the active secondary Msw ties the sensor gate to the
 rail, so the input reads near the rail for the length of the event (2.88 V at
 tt in a scratch copy of the glitch bench with the extracted core, against
