@@ -140,8 +140,9 @@ corners and seven crossings (scratch copies of the extracted tlp_hold runs,
 sign-off configuration.
 
 Lower Rn needs more current from Mn to hold A, so the holding voltage rose
-by about 25 mV (2.722 V at ff_hot, extracted). The dropped-diode fault now
-gives 2.083 V, so the holding-voltage floor catches it by 17 mV instead of
+by about 25 mV (2.722 V at ff_hot, extracted, in the run named in the
+README's results table). In the faults check of that run the dropped-diode
+fault gives 2.083 V, so the holding-voltage floor catches it by 17 mV instead of
 43 mV.
 
 1.10 Standby current of the merged BigFET
