@@ -5,8 +5,12 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
-corners=ss_cold_plo,ff_hot_lv,ff_hot_phi,sf_cold,sf_hot,fs_cold,fs_hot
-benches=$(sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' signoff/abeclamp.toml)
+# Crossings from the corners file, and those that the sign-off configuration
+# already holds as corners of its own
+first_names() { sed -n '/^\[\['"$1"'\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' "$2"; }
+corners=$( { first_names corner runs/crossings.corners.toml
+             first_names corner signoff/abeclamp.toml; } | paste -sd, -)
+benches=$(first_names bench signoff/abeclamp.toml)
 scratch=build/crossings
 record=runs/crossings.txt
 
@@ -34,21 +38,21 @@ commit=$(git rev-parse --short HEAD)
     echo "Made by:  make crossings (runs/crossings.sh)"
     echo "Date:     $(date -u '+%Y-%m-%d %H:%M UTC')"
     echo "Commit:   $commit"
-    echo "Corners:  $corners (runs/crossings.corners.toml)"
+    echo "Corners:  $corners (runs/crossings.corners.toml, signoff/abeclamp.toml)"
     echo "Benches:  $(echo $benches)"
 } > "$record"
 
 # Schematic, then the drawn blocks extracted
 status=0
 for view in schematic extracted; do
-    flag=""
-    [ "$view" = schematic ] && flag="--schematic"
-    command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
     if [ "$view" = schematic ]; then
+        flag="--schematic"
         title="every block on its schematic"
     else
+        flag=""
         title="detector and BigFET extracted, pad cell on its schematic"
     fi
+    command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
     {
         echo
         echo "== $view: $title"

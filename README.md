@@ -43,7 +43,7 @@ its schematic, and the top level is included by the testbenches.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.7 kOhm), Ct (MIM, 5.7 pF) |
+| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.7 kOhm), Ct (MIM, 52 x 52 um, about 5.4 pF) |
 | abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 30/0.18 um), Rp (res_high_po, 95 kOhm) |
 | abeclamp_diodes | K B VSS | three diode-connected npn_05v5_W1p00L2p00 |
 | abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B and K labelled |
