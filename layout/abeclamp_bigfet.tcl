@@ -4,6 +4,9 @@
 
 file mkdir build/layout
 cd build/layout
+
+# Cells left by an earlier run would be loaded and drawn over, so they go first
+file delete -force abeclamp_bigfet_row.mag abeclamp_bigfet.mag
 drc off
 snap internal
 
@@ -16,16 +19,18 @@ set fingers     100
 set width       5.0
 set length      0.25
 set row_pitch   6.66
-set strip_pitch 0.54
-set strip_x0    [expr {-($fingers / 2) * $strip_pitch}]
+set strip_pitch 0.87
+set row_half    [expr {$fingers / 2 * $strip_pitch}]
+set strip_x0    -$row_half
 set strip_half  0.145
+set licon_half  0.255
 set band_gap    0.25
-set band_x      27.3
-set gate_bus    {-28.6 -28.2}
-set ring_side   {33.0 34.0}
+set band_x      [expr {$row_half + 0.3}]
+set gate_bus    [list [expr {-$row_half - 1.6}] [expr {-$row_half - 1.2}]]
+set ring_side   [list [expr {$row_half + 6.0}] [expr {$row_half + 7.0}]]
 set ring_y      {-6.0 -5.0 65.0 66.0}
-set bus_vss     {29.5 37.5}
-set bus_vdd     {39.5 47.5}
+set bus_vss     [list [expr {$row_half + 2.5}] [expr {$row_half + 10.5}]]
+set bus_vdd     [list [expr {$row_half + 12.5}] [expr {$row_half + 20.5}]]
 set bus_y       {-6.5 66.5}
 
 # Cut border, size and space of each contact type, as the kit's GDS output
@@ -88,16 +93,27 @@ proc kit_resistance {variant} {
 
 # Strip 0 is a drain in the kit's generator, so the even strips (51, the
 # outer ones) are taken as the VDD side and the odd strips (50) as VSS.
+# The generator is asked for strips of 0.62 um and draws one licon column in
+# each. Every inner strip is then widened to two columns. The two outer strips
+# keep one, because each serves a single finger, so both sides hold the same
+# licons at the same current each.
 load abeclamp_bigfet_row
 sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
-    [list w $width l $length nf $fingers]]
+    [list w $width l $length nf $fingers gate_to_diffcont [expr {($strip_pitch - $length) / 2}]]]
 
 set half     [expr {$width / 2}]
 set surround [dict get $sky130::ruleset diff_surround]
+set li_over  [dict get $sky130::ruleset metal_surround]
 set span     [expr {$width - 2 * $surround}]
 set via1_top [expr {$half - 0.06}]
 for {set strip 0} {$strip <= $fingers} {incr strip} {
     set x [expr {$strip_x0 + $strip * $strip_pitch}]
+    if {$strip > 0 && $strip < $fingers} {
+        rect li  [expr {$x - $licon_half}] [expr {-$half + $surround - $li_over}] \
+                 [expr {$x + $licon_half}] [expr {$half - $surround + $li_over}]
+        rect pdc [expr {$x - $licon_half}] [expr {-$half + $surround}] \
+                 [expr {$x + $licon_half}] [expr {$half - $surround}]
+    }
     rect m1 [expr {$x - $strip_half}] -$half [expr {$x + $strip_half}] $half
     if {$strip % 2 == 0} {
         set via1_cuts [contact via1 [expr {$x - 0.13}] $band_gap [expr {$x + 0.13}] $via1_top]
@@ -105,7 +121,8 @@ for {set strip 0} {$strip <= $fingers} {incr strip} {
         contact via1 [expr {$x - 0.13}] -$via1_top [expr {$x + 0.13}] -$band_gap
     }
 }
-set licon_cuts [cuts_along pdc $span]
+set licon_cuts [expr {[cuts_along pdc [expr {2 * $licon_half}]] * [cuts_along pdc $span]}]
+set end_cuts   [cuts_along pdc $span]
 set mcon_cuts  [cuts_along mcon $span]
 
 # Gate bars over the alternating poly contacts, out to the gate bus
@@ -250,6 +267,14 @@ gds write abeclamp_bigfet.gds
 # from both ends by the macro's supply rails.
 proc parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
 
+proc licons {net} {
+    global rows fingers licon_cuts end_cuts
+    if {$net eq "VDD"} {
+        return [expr {$rows * (($fingers / 2 - 1) * $licon_cuts + 2 * $end_cuts)}]
+    }
+    return [expr {$rows * $fingers / 2 * $licon_cuts}]
+}
+
 proc strap_resistance {net figures} {
     global rows fingers width strip_half band_x bands bus_y
     set strips [expr {$rows * ($net eq "VDD" ? $fingers / 2 + 1 : $fingers / 2)}]
@@ -257,7 +282,7 @@ proc strap_resistance {net figures} {
     set sheet_bus   [parallel [dict get $figures allm4] [dict get $figures allm5]]
     set part [dict create]
 
-    dict set part licon [expr {[dict get $figures pdc] / ($strips * $::licon_cuts)}]
+    dict set part licon [expr {[dict get $figures pdc] / [licons $net]}]
     dict set part mcon  [expr {[dict get $figures mcon] / ($strips * $::mcon_cuts)}]
     dict set part m1    [expr {[dict get $figures allm1] * $width / 2 / (2 * $strip_half) / 3 / $strips}]
     dict set part via1  [expr {[dict get $figures m2c] / ($strips * $::via1_cuts)}]
@@ -306,7 +331,9 @@ foreach {corner variant} {typical () high (hrhc)} {
         puts $line
     }
 }
-puts [format "cuts a finger strip: licon %d, mcon %d, via1 %d" $licon_cuts $mcon_cuts $via1_cuts]
+puts [format "cuts a finger strip: licon %d (%d in the outer strips), mcon %d, via1 %d" \
+    $licon_cuts $end_cuts $mcon_cuts $via1_cuts]
+puts [format "licons a side: VDD %d, VSS %d" [licons VDD] [licons VSS]]
 
 # ------------------------------------------------------------------------------
 # Merged extraction
