@@ -22,8 +22,10 @@ set row_pitch   6.66
 set strip_pitch 0.87
 set row_half    [expr {$fingers / 2 * $strip_pitch}]
 set strip_x0    -$row_half
-set strip_half  0.145
+set strip_half  0.325
 set licon_half  0.255
+set mcon_half   0.265
+set via1_half   0.29
 set band_gap    0.25
 set band_x      [expr {$row_half + 0.3}]
 set gate_bus    [list [expr {-$row_half - 1.6}] [expr {-$row_half - 1.2}]]
@@ -93,10 +95,10 @@ proc kit_resistance {variant} {
 
 # Strip 0 is a drain in the kit's generator, so the even strips (51, the
 # outer ones) are taken as the VDD side and the odd strips (50) as VSS.
-# The generator is asked for strips of 0.62 um and draws one licon column in
-# each. Every inner strip is then widened to two columns. The two outer strips
-# keep one, because each serves a single finger, so both sides hold the same
-# licons at the same current each.
+# The generator is asked for strips of 0.62 um and draws one licon and one
+# mcon column in each. Every inner strip is then widened to two columns of
+# both. The two outer strips keep one, because each serves a single finger,
+# so both sides hold the same cuts at the same current each.
 load abeclamp_bigfet_row
 sky130::sky130_fd_pr__pfet_01v8_draw [dict merge [sky130::sky130_fd_pr__pfet_01v8_defaults] \
     [list w $width l $length nf $fingers gate_to_diffcont [expr {($strip_pitch - $length) / 2}]]]
@@ -109,21 +111,24 @@ set via1_top [expr {$half - 0.06}]
 for {set strip 0} {$strip <= $fingers} {incr strip} {
     set x [expr {$strip_x0 + $strip * $strip_pitch}]
     if {$strip > 0 && $strip < $fingers} {
-        rect li  [expr {$x - $licon_half}] [expr {-$half + $surround - $li_over}] \
-                 [expr {$x + $licon_half}] [expr {$half - $surround + $li_over}]
-        rect pdc [expr {$x - $licon_half}] [expr {-$half + $surround}] \
-                 [expr {$x + $licon_half}] [expr {$half - $surround}]
+        rect li   [expr {$x - $mcon_half}] [expr {-$half + $surround - $li_over}] \
+                  [expr {$x + $mcon_half}] [expr {$half - $surround + $li_over}]
+        rect pdc  [expr {$x - $licon_half}] [expr {-$half + $surround}] \
+                  [expr {$x + $licon_half}] [expr {$half - $surround}]
+        rect mcon [expr {$x - $mcon_half}] [expr {-$half + $surround}] \
+                  [expr {$x + $mcon_half}] [expr {$half - $surround}]
     }
     rect m1 [expr {$x - $strip_half}] -$half [expr {$x + $strip_half}] $half
     if {$strip % 2 == 0} {
-        set via1_cuts [contact via1 [expr {$x - 0.13}] $band_gap [expr {$x + 0.13}] $via1_top]
+        set via1_cuts [contact via1 [expr {$x - $via1_half}] $band_gap [expr {$x + $via1_half}] $via1_top]
     } else {
-        contact via1 [expr {$x - 0.13}] -$via1_top [expr {$x + 0.13}] -$band_gap
+        contact via1 [expr {$x - $via1_half}] -$via1_top [expr {$x + $via1_half}] -$band_gap
     }
 }
 set licon_cuts [expr {[cuts_along pdc [expr {2 * $licon_half}]] * [cuts_along pdc $span]}]
-set end_cuts   [cuts_along pdc $span]
-set mcon_cuts  [cuts_along mcon $span]
+set mcon_cuts  [expr {[cuts_along mcon [expr {2 * $mcon_half}]] * [cuts_along mcon $span]}]
+set end_licons [cuts_along pdc $span]
+set end_mcons  [cuts_along mcon $span]
 
 # Gate bars over the alternating poly contacts, out to the gate bus
 lassign $gate_bus gate_x0 gate_x1
@@ -267,12 +272,13 @@ gds write abeclamp_bigfet.gds
 # from both ends by the macro's supply rails.
 proc parallel {a b} { return [expr {$a * $b / ($a + $b)}] }
 
-proc licons {net} {
-    global rows fingers licon_cuts end_cuts
+# Cuts of one type on one side, outer strips included
+proc side_cuts {net inner outer} {
+    global rows fingers
     if {$net eq "VDD"} {
-        return [expr {$rows * (($fingers / 2 - 1) * $licon_cuts + 2 * $end_cuts)}]
+        return [expr {$rows * (($fingers / 2 - 1) * $inner + 2 * $outer)}]
     }
-    return [expr {$rows * $fingers / 2 * $licon_cuts}]
+    return [expr {$rows * $fingers / 2 * $inner}]
 }
 
 proc strap_resistance {net figures} {
@@ -282,8 +288,8 @@ proc strap_resistance {net figures} {
     set sheet_bus   [parallel [dict get $figures allm4] [dict get $figures allm5]]
     set part [dict create]
 
-    dict set part licon [expr {[dict get $figures pdc] / [licons $net]}]
-    dict set part mcon  [expr {[dict get $figures mcon] / ($strips * $::mcon_cuts)}]
+    dict set part licon [expr {[dict get $figures pdc] / [side_cuts $net $::licon_cuts $::end_licons]}]
+    dict set part mcon  [expr {[dict get $figures mcon] / [side_cuts $net $::mcon_cuts $::end_mcons]}]
     dict set part m1    [expr {[dict get $figures allm1] * $width / 2 / (2 * $strip_half) / 3 / $strips}]
     dict set part via1  [expr {[dict get $figures m2c] / ($strips * $::via1_cuts)}]
 
@@ -331,9 +337,10 @@ foreach {corner variant} {typical () high (hrhc)} {
         puts $line
     }
 }
-puts [format "cuts a finger strip: licon %d (%d in the outer strips), mcon %d, via1 %d" \
-    $licon_cuts $end_cuts $mcon_cuts $via1_cuts]
-puts [format "licons a side: VDD %d, VSS %d" [licons VDD] [licons VSS]]
+puts [format "cuts an inner strip: licon %d, mcon %d, via1 %d (outer strips: licon %d, mcon %d)" \
+    $licon_cuts $mcon_cuts $via1_cuts $end_licons $end_mcons]
+puts [format "licons a side: VDD %d, VSS %d" [side_cuts VDD $licon_cuts $end_licons] \
+    [side_cuts VSS $licon_cuts $end_licons]]
 
 # ------------------------------------------------------------------------------
 # Merged extraction
