@@ -51,10 +51,10 @@ its schematic, and the top level is included by the testbenches.
 | abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B and K labelled |
 | abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each; drawn |
 | abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 up, pw2nd_05v5_nvt down), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A) |
-| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and the BigFET's contact, via and strap resistance on each side (0.156 and 0.152 Ohm) |
+| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) |
 
 The two strap resistances are printed by layout/abeclamp_bigfet.tcl from its
-own geometry at the kit's high figures (0.108 and 0.105 Ohm at typical). The
+own geometry at the kit's high figures (0.0695 and 0.0639 Ohm at typical). The
 top level carries the high figures at every corner, because the rows that
 bind are worst at the slow corners, which run with high resistance.
 
@@ -151,7 +151,7 @@ drawn cells.
 | Block | Size | Area |
 |---|---|---|
 | abeclamp_detector | 106.5 x 53.3 um | 5672 um2 |
-| abeclamp_bigfet | 95.0 x 73.0 um | 6935 um2 |
+| abeclamp_bigfet | 128.0 x 73.0 um | 9344 um2 |
 
 ![abeclamp_detector](doc/abeclamp_detector.png)
 
