@@ -28,7 +28,14 @@ meas tran clamp_max max i(vclamp) from=0 to=110n
 let clamp_peak_ma = 1e3 * clamp_max
 meas tran rail_min_v min v(vdd) from=110n to=2.01u
 meas tran trigger_peak_v max v(xdut.g_nclamp_lvc1) from=0 to=2.01u
-print current_ua clamp_peak_ma rail_min_v trigger_peak_v
+
+* Charge of the first 100 ns from the edge, from the supply and through the
+* clamp alone
+meas tran supply_charge integ isup from=10n to=110n
+meas tran clamp_charge integ i(vclamp) from=10n to=110n
+let charge_nc = 1e9 * supply_charge
+let clamp_charge_nc = 1e9 * clamp_charge
+print current_ua clamp_peak_ma rail_min_v trigger_peak_v charge_nc clamp_charge_nc
 .endc
 
 .end

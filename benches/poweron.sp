@@ -45,7 +45,14 @@ let iclamp = @r.xdut.rstrap_vss[i]
 meas tran clamp_max max iclamp from=0 to=110n
 let clamp_peak_ma = 1e3 * clamp_max
 meas tran b_peak_v max v(xdut.xdetector.b) from=0 to=2.01u
-print current_ua clamp_peak_ma b_peak_v
+
+* Charge of the first 100 ns from the edge, from the supply and through the
+* BigFET alone
+meas tran supply_charge integ isup from=10n to=110n
+meas tran clamp_charge integ iclamp from=10n to=110n
+let charge_nc = 1e9 * supply_charge
+let clamp_charge_nc = 1e9 * clamp_charge
+print current_ua clamp_peak_ma b_peak_v charge_nc clamp_charge_nc
 
 * Capacitances at 50 MHz
 ac lin 1 50meg 50meg

@@ -5,17 +5,16 @@
 .subckt abeclamp_coupling VDD A VSS
 
 * Rn, VDD to A
-* About 3.7 kOhm at typical, so node A (10 pF) recovers with about 40 ns,
-* and within 50 ns at high resistance. A slower A lets a 1 nF domain ring in
-* the holding loop, because A tracks the rail through the BigFET's
-* gate-to-well capacitance.
-xrn  VDD A  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.75
+* About 3.3 kOhm at typical, so node A (about 11 pF) recovers with about
+* 37 ns, and a 2 ns power-on edge leaves under 30 uA in the BigFET 100 ns
+* later at every corner.
+xrn  VDD A  VSS  sky130_fd_pr__res_high_po  w=0.35 l=2.46
 
 * Ct, A to VSS
-* MIM over the array, 5.4 pF, more than the BigFET's gate to VDD, so the
-* coupling gain is about 0.45. A higher gain lets a 1 nF domain overshoot
-* and ring in the holding loop, and misses a 5 ns glitch at -40 C. The
-* price is a power-on edge that draws tens of mA for a few ns.
-xct  A   VSS     sky130_fd_pr__cap_mim_m3_1  w=52 l=52
+* MIM, 6.3 pF, more than the BigFET's gate to VDD, so the coupling gain is
+* about 0.4. A higher gain lets a 0.2 ns edge peak above 5 V at 1 A, and a
+* lower one lets a 1 pF rail stall below the holding voltage while A
+* recovers, so the holding pulse settles late.
+xct  A   VSS     sky130_fd_pr__cap_mim_m3_1  w=56 l=56
 
 .ends abeclamp_coupling

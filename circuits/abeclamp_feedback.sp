@@ -1,5 +1,5 @@
 * ==============================================================================
-* abeclamp_feedback.sp  Sense PMOS Mp, pull-down Mn and Rp
+* abeclamp_feedback.sp  Sense PMOS Mp, pull-down Mn, Rp and fast path
 * ==============================================================================
 
 .subckt abeclamp_feedback VDD A K B VSS
@@ -12,17 +12,29 @@ xmp  K  A  VDD VDD  sky130_fd_pr__pfet_01v8  w=120 l=0.25 nf=24
 +    ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * Mn, pull-down of A
-* 30 um pulls node A down in a few ns against Rn at about 0.6 V of gate
-* drive, which is part of the holding voltage. Wider makes the holding loop
-* ring with a 1 nF domain. L of 0.18 um keeps its off current at 1.98 V,
-* 85 C under 1 nA. Six fingers of 5 um, drains inside.
-xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=30 l=0.18 nf=6
-+    ad=4.35 as=5.8 pd=31.74 ps=42.32
+* Integrating path of the holding loop, into Rn and node A. 10 um keeps
+* the loop's low-frequency gain near 3, which a 10 nF domain needs. Wider
+* makes the loop ring with the domain, narrower raises the holding voltage
+* and the rail at 1 A. L of 0.18 um keeps its off current at 1.98 V, 85 C
+* under 1 nA. Two fingers of 5 um, drain inside.
+xmn  A  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=10 l=0.18 nf=2
++    ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Rp, holds B at VSS
-* About 95 kOhm, so the string carries Vthn/Rp, under 10 uA, at the holding
-* point. The low current keeps each diode near 0.7 V at 85 C and the holding
-* voltage near 2.7 V at ff, 85 C.
-xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=95
+* About 47 kOhm, so the string carries about 20 uA at the holding point.
+* The string's small-signal resistance then sets B's pole above the loop's
+* crossover.
+xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=47
+
+* Fast path, Mi, Ri and Cf
+* Mi inverts B into F and Cf couples F into node A, so the BigFET's gate
+* follows the rail in proportion as well as through Mn's integration. The
+* proportional share is what damps the holding loop against a domain of
+* several nF. Mi is off in standby and at power-on, because B stays below
+* its threshold, so F rests at VDD through Ri and draws nothing.
+xmi  F  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=16 l=0.18 nf=4
++    ad=2.32 as=3.48 pd=17.16 ps=25.74
+xri  VDD F  VSS  sky130_fd_pr__res_high_po  w=0.35 l=8
+xcf  F   A       sky130_fd_pr__cap_mim_m3_2  w=70 l=70
 
 .ends abeclamp_feedback
