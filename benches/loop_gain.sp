@@ -62,11 +62,12 @@ let loop = (tv * ti - 1) / (tv + ti + 2)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
 let dc_gain_db = loop_db[0]
+let dc_phase_deg = loop_deg[0]
 meas ac crossover when loop_db=0 fall=1
 meas ac phase_deg find loop_deg at=crossover
 let phase_margin_deg = 180 + phase_deg
 let crossover_mhz = crossover / 1e6
-print dc_gain_db crossover_mhz phase_margin_deg
+print dc_gain_db dc_phase_deg crossover_mhz phase_margin_deg
 .endc
 
 .end

@@ -74,7 +74,9 @@ NOTES = [
      "of the capacitor current."],
     ["The specification's rows hold the on ratio (at least 0.5, ss_cold), the",
      "ripple (at most 5 %) and the glitch release (at most 10 uA) at 1 pF and",
-     "1 nF only, with the locked windows. The other points are for the",
+     "1 nF only, with the locked windows. Rows of the project's own hold the",
+     "10 nF point of this deck at every corner (ripple at most 5 %, on ratio",
+     "at least 0.8). The other points are for the",
      "datasheet. The second command runs the locked benches (tlp_1a,",
      "tlp_hold, glitch) at those two points, and the locked tables give their",
      "figures. At 1 nF the sweep's windows start 5 to 7 ns later than the",
@@ -192,8 +194,9 @@ def tables(hold_runs, glitch_runs, locked_output):
 
 
 def main():
+    # The sweep's own deck is a bench of the sign-off configuration already,
+    # for the rows at 10 nF.
     config = scratch_config("abeclamp_cdomain_sweep.toml", [
-        bench_block("cdomain_sweep", "benches/cdomain_sweep.sp"),
         bench_block("glitch_sweep", "benches/glitch_sweep.sp"),
         row_block("cdomain_sweep_holding", "cdomain_sweep.holding_v", "V",
                   "Holding voltage against the domain capacitance",
