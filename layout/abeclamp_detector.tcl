@@ -18,12 +18,22 @@ proc rect {layer x1 y1 x2 y2} {
 proc via1 {x y} {rect via1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]}
 proc via2 {x y} {rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
 proc via3 {x y} {rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]}
+proc via4 {x y} {rect via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]}
 
 # Horizontal metal 2 run from x1 to a trunk, with the via at the trunk
 proc stub {x1 y net} {
     set x2 $::trunk($net)
     rect m2 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.16}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.16}]
     via2 $x2 $y
+}
+
+# Metal 2 path through a list of x y points
+proc path {points} {
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} break
+        rect m2 [expr {min($x1, $x2) - 0.16}] [expr {min($y1, $y2) - 0.16}] \
+                [expr {max($x1, $x2) + 0.16}] [expr {max($y1, $y2) + 0.16}]
+    }
 }
 
 proc center {bbox} {
@@ -48,15 +58,24 @@ proc place {cell x y {orient 0}} {
 # Devices
 # ------------------------------------------------------------------------------
 
-set rn_length 2.75
+set rn_length 2.46
+set rp_length 47
+set ri_length 8
 
 set cell(rn) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rn_length]]
-set cell(rp) [device sky130_fd_pr__res_high_po_0p35 {w 0.35 l 47.5 nx 2}]
-# The generator limits a MIM to 30 um a side unless told otherwise. The single
-# 52 um plate of the schematic passes both DRC decks.
-set cell(ct) [device sky130_fd_pr__cap_mim_m3_1 {w 52 l 52 wmax 52 lmax 52}]
+set cell(rp) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $rp_length]]
+set cell(ri) [device sky130_fd_pr__res_high_po_0p35 [list w 0.35 l $ri_length]]
+
+# The generator limits a MIM to 30 um a side unless told otherwise. Ct's
+# bottom-plate strip is set 0.8 um further out than the generator's own
+# spacing, so that Cf's metal 4 can cover all of Ct's top-plate contacts and
+# still keep 1.2 um from the strip.
+set cell(ct) [device sky130_fd_pr__cap_mim_m3_1 {w 56 l 56 wmax 56 lmax 56 end_spacing 2.0}]
+set cell(cf) [device sky130_fd_pr__cap_mim_m3_2 {w 70 l 70 wmax 70 lmax 70}]
+
 set cell(mp) [device sky130_fd_pr__pfet_01v8 {w 5 l 0.25 nf 26 viagt 100}]
-set cell(mn) [device sky130_fd_pr__nfet_01v8 {w 5 l 0.18 nf 8 viagt 100}]
+set cell(mn) [device sky130_fd_pr__nfet_01v8 {w 5 l 0.18 nf 4 viagt 100}]
+set cell(mi) [device sky130_fd_pr__nfet_01v8 {w 4 l 0.18 nf 6 viagt 100}]
 set cell(q)  sky130_fd_pr__rf_npn_05v5_W1p00L2p00
 
 load abeclamp_detector -silent
@@ -66,28 +85,44 @@ box values 0 0 0 0
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Rp and Rn on the left, their leads pass under the MIM to the trunks
-set bbox(rp) [place $cell(rp) 0 0]
-set bbox(rn) [place $cell(rn) [expr {[lindex $bbox(rp) 2] + 1.0}] 0]
-set bbox(ct) [place $cell(ct) [expr {[lindex $bbox(rn) 2] + 1.5}] 0 180]
+# Cf is stacked over Ct. Ct's top plate and Cf's bottom plate are both node A
+# on metal 4. Cf is turned so that its own bottom-plate strip is on the left,
+# and its top plate (F) leaves on metal 5 to the right.
+set bbox(cf) [place $cell(cf) 0 0 180]
+set ct_right [expr {[lindex $bbox(cf) 2] + 2.13}]
+set bbox(ct) [place $cell(ct) [expr {$ct_right - 58.66}] 0.4]
 
-# Trunks on metal 3, the VSS trunk merges with the MIM bottom plate
+# Resistors under Cf left of Ct, staggered so that each lead passes below the
+# resistors to its right
+set x 1.0
+set y 0.0
+foreach name {rp ri rn} {
+    set bbox($name) [place $cell($name) $x $y]
+    set x [expr {[lindex $bbox($name) 2] + 1.0}]
+    set y [expr {$y + 1.5}]
+}
+
+# Trunks on metal 3, the VSS trunk merges with Ct's bottom plate
 set x [lindex $bbox(ct) 2]
-foreach net {VSS A VDD K B} {
+foreach net {VSS A VDD K B F} {
     set trunk($net) [expr {$x + 0.4}]
     set x [expr {$x + 1.6}]
 }
 
-# NPN row, then Mn and Mp above it
-set string {q1 q2 q3}
-set x0 [expr {$x + 2.0}]
-set x $x0
-foreach q $string {
-    set bbox($q) [place $cell(q) $x 0]
-    set x [expr {[lindex $bbox($q) 2] + 5.6}]
+# NPN array, one stage a row with K at the top, then Mi, Mn and Mp above it
+set x0 [expr {$x + 3.0}]
+set x1 [expr {$x0 + 8.62 + 5.6}]
+set stages {{q1a q1b} {q2a q2b} {q3a q3b}}
+set y 30.44
+foreach stage $stages {
+    lassign $stage qa qb
+    set bbox($qa) [place $cell(q) $x0 $y]
+    set bbox($qb) [place $cell(q) $x1 $y]
+    set y [expr {$y - 15.22}]
 }
-set bbox(mn) [place $cell(mn) [expr {$x0 + 2.0}] [expr {[lindex $bbox(q1) 3] + 2.5}]]
-set bbox(mp) [place $cell(mp) [expr {$x0 + 2.0}] [expr {[lindex $bbox(mn) 3] + 1.5}]]
+set bbox(mi) [place $cell(mi) [expr {$x0 + 1.0}] [expr {[lindex $bbox(q1a) 3] + 2.5}]]
+set bbox(mn) [place $cell(mn) [expr {$x0 + 1.0}] [expr {[lindex $bbox(mi) 3] + 1.5}]]
+set bbox(mp) [place $cell(mp) [expr {$x0 + 1.0}] [expr {[lindex $bbox(mn) 3] + 1.5}]]
 
 set height 0
 foreach name [array names bbox] {set height [expr {max($height, [lindex $bbox($name) 3])}]}
@@ -96,7 +131,7 @@ foreach name [array names bbox] {set height [expr {max($height, [lindex $bbox($n
 # Trunks and ports
 # ------------------------------------------------------------------------------
 
-foreach net {VSS A VDD K B} {
+foreach net {VSS A VDD K B F} {
     set x $trunk($net)
     rect m3 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] $height
     box values [expr {$x - 0.4}]um [expr {$height / 2}]um [expr {$x + 0.4}]um [expr {$height / 2 + 0.8}]um
@@ -106,74 +141,95 @@ foreach net {VSS A VDD K B} {
 }
 
 # ------------------------------------------------------------------------------
-# Rp and Rn
+# Resistors
 # ------------------------------------------------------------------------------
 
 # Contact pads sit 1 um beyond each end of a resistor body
-# Rp is two straight segments joined at the top, B on the left, VSS on the right
-lassign [center $bbox(rp)] cx cy
-set top    [expr {$cy + 47.5 / 2 + 1.0}]
-set bottom [expr {$cy - 47.5 / 2 - 1.0}]
-rect m1 [expr {$cx - 0.54}] [expr {$top - 0.5}] [expr {$cx + 0.54}] [expr {$top + 0.5}]
-via1 [expr {$cx - 0.415}] [expr {$bottom + 0.6}]
-stub [expr {$cx - 0.415}] [expr {$bottom + 0.6}] B
-via1 [expr {$cx + 0.415}] [expr {$bottom - 0.6}]
-stub [expr {$cx + 0.415}] [expr {$bottom - 0.6}] VSS
-
-lassign [center $bbox(rn)] cx cy
-set top    [expr {$cy + $rn_length / 2.0 + 1.0}]
-set bottom [expr {$cy - $rn_length / 2.0 - 1.0}]
-via1 $cx $top
-stub $cx $top VDD
-via1 $cx $bottom
-stub $cx $bottom A
+foreach {name length top_net bottom_net} [list \
+        rp $rp_length B   VSS \
+        ri $ri_length VDD F   \
+        rn $rn_length VDD A] {
+    lassign [center $bbox($name)] cx cy
+    set top    [expr {$cy + $length / 2.0 + 1.0}]
+    set bottom [expr {$cy - $length / 2.0 - 1.0}]
+    via1 $cx $top
+    stub $cx $top $top_net
+    via1 $cx $bottom
+    stub $cx $bottom $bottom_net
+}
 
 # ------------------------------------------------------------------------------
-# Ct
+# Ct and Cf
 # ------------------------------------------------------------------------------
 
-# Top plate led out on metal 4 over the VSS trunk to the A trunk
-lassign [center $bbox(ct)] cx cy
-rect m4 [expr {$cx + 25.5}] [expr {$cy - 1.0}] [expr {$trunk(A) + 0.4}] [expr {$cy + 1.0}]
-via3 $trunk(A) [expr {$cy - 0.5}]
-via3 $trunk(A) [expr {$cy + 0.5}]
+# Node A leaves Cf's metal 4 above the end of Ct's bottom-plate strip
+set cf_right [lindex $bbox(cf) 2]
+set y [expr {[lindex $bbox(ct) 3] + 6.0}]
+rect m4 [expr {$cf_right - 1.0}] [expr {$y - 1.0}] [expr {$trunk(A) + 0.4}] [expr {$y + 1.0}]
+via3 $trunk(A) [expr {$y - 0.5}]
+via3 $trunk(A) [expr {$y + 0.5}]
+
+# Node F leaves Cf's top plate on metal 5 and drops to its trunk
+set y 10.0
+rect m5 [expr {$cf_right - 2.0}] [expr {$y - 0.8}] [expr {$trunk(F) + 0.8}] [expr {$y + 0.8}]
+rect m4 [expr {$trunk(F) - 0.6}] [expr {$y - 1.7}] [expr {$trunk(F) + 0.6}] [expr {$y + 0.6}]
+via4 $trunk(F) $y
+via3 $trunk(F) [expr {$y - 1.3}]
 
 # ------------------------------------------------------------------------------
 # Diode string
 # ------------------------------------------------------------------------------
 
-# Base tied to collector in each NPN, emitter on to the next collector. The
-# kit cell's metal 1 has the collector ring from x 0.65 to 0.94, the base ring
-# from 2.66 and the emitter centred at 4.31, and carries no labels.
-foreach q $string {
-    set x [lindex $bbox($q) 0]
-    rect m1 [expr {$x + 0.65}] 6.0 [expr {$x + 2.95}] 6.4
-    via1 [expr {$x + 4.31}] 4.3
+# Base tied to collector in each NPN. The kit cell's metal 1 has the
+# collector ring from x 0.65 to 0.94, the base ring from 2.66 and the emitter
+# centred at 4.31, and carries no labels.
+set collector 0.795
+set emitter   4.31
+foreach stage $stages {
+    foreach q $stage {
+        lassign $bbox($q) x y
+        rect m1 [expr {$x + 0.65}] [expr {$y + 6.0}] [expr {$x + 2.95}] [expr {$y + 6.4}]
+        via1 [expr {$x + $collector}] [expr {$y + 7.5}]
+        via1 [expr {$x + $emitter}] [expr {$y + 4.3}]
+    }
 }
-foreach q [lrange $string 0 end-1] next [lrange $string 1 end] {
-    set x [lindex $bbox($q) 0]
-    set x_next [lindex $bbox($next) 0]
-    via1 [expr {$x_next + 0.795}] 4.3
-    rect m2 [expr {$x + 4.2}] 4.14 [expr {$x_next + 0.9}] 4.46
+
+# Each stage's pair in parallel, collectors at y + 7.5 and emitters at y + 4.3
+foreach stage $stages {
+    lassign $bbox([lindex $stage 0]) xa y
+    lassign $bbox([lindex $stage 1]) xb
+    path [list [expr {$xa + $collector}] [expr {$y + 7.5}] [expr {$xb + $collector}] [expr {$y + 7.5}]]
+    path [list [expr {$xa + $emitter}] [expr {$y + 4.3}] [expr {$xb + $emitter}] [expr {$y + 4.3}]]
 }
-set x [lindex $bbox([lindex $string 0]) 0]
-via1 [expr {$x + 0.795}] 7.5
-stub [expr {$x + 0.795}] 7.5 K
-set x [lindex $bbox([lindex $string end]) 0]
-via1 [expr {$x + 4.31}] 5.3
-stub [expr {$x + 4.31}] 5.3 B
+
+# Stage 1 feeds stage 2 round the right side, stage 2 feeds stage 3 round
+# the left, so that the K and B leads cross neither
+set x_right [expr {$x1 + 8.62 + 1.0}]
+set x_left  [expr {$x0 - 1.0}]
+set y1 [lindex $bbox(q1a) 1]
+set y2 [lindex $bbox(q2a) 1]
+set y3 [lindex $bbox(q3a) 1]
+path [list [expr {$x1 + $emitter}] [expr {$y1 + 4.3}] $x_right [expr {$y1 + 4.3}] \
+           $x_right [expr {$y2 + 7.5}] [expr {$x1 + $collector}] [expr {$y2 + 7.5}]]
+path [list [expr {$x0 + $emitter}] [expr {$y2 + 4.3}] $x_left [expr {$y2 + 4.3}] \
+           $x_left [expr {$y3 + 7.5}] [expr {$x0 + $collector}] [expr {$y3 + 7.5}]]
+
+stub [expr {$x0 + $collector}] [expr {$y1 + 7.5}] K
+stub [expr {$x0 + $emitter}] [expr {$y3 + 4.3}] B
 
 # ------------------------------------------------------------------------------
-# Mp and Mn
+# Mp, Mn and Mi
 # ------------------------------------------------------------------------------
 
 # The kit generator contacts every gate on its own, odd fingers at the top and
 # even ones at the bottom. The outer fingers are dummies tied to the source.
-proc mos_wire {bbox nf pitch pad source drain} {
+proc mos_wire {bbox nf pitch width pad source drain} {
     lassign [center $bbox] cx cy half
     for {set k 0} {$k <= $nf} {incr k} {set stripe($k) [expr {$cx + ($k - $nf / 2.0) * $pitch}]}
     for {set f 0} {$f < $nf} {incr f} {set finger($f) [expr {$cx + ($f + 0.5 - $nf / 2.0) * $pitch}]}
     set last [expr {$nf - 1}]
+    set inner [expr {$width / 2.0 - 0.1}]
+    set ring  [expr {$width / 2.0 + 0.8}]
 
     # Source and drain buses
     for {set k 0} {$k <= $nf} {incr k} {
@@ -196,19 +252,23 @@ proc mos_wire {bbox nf pitch pad source drain} {
 
     # Dummy gates to the outer stripes, the right one on to the guard ring
     rect m1 [expr {$stripe(0) - 0.115}] [expr {$bottom - 0.115}] [expr {$finger(0) + 0.145}] [expr {$bottom + 0.115}]
-    rect m1 [expr {$stripe(0) - 0.115}] $bottom [expr {$stripe(0) + 0.115}] [expr {$cy - 2.4}]
+    rect m1 [expr {$stripe(0) - 0.115}] $bottom [expr {$stripe(0) + 0.115}] [expr {$cy - $inner}]
     rect m1 [expr {$finger($last) - 0.145}] [expr {$top - 0.115}] [expr {$stripe($nf) + 0.115}] [expr {$top + 0.115}]
-    rect m1 [expr {$stripe($nf) - 0.115}] [expr {$cy + 2.4}] [expr {$stripe($nf) + 0.115}] [expr {$cy + 3.3}]
+    rect m1 [expr {$stripe($nf) - 0.115}] [expr {$cy + $inner}] [expr {$stripe($nf) + 0.115}] [expr {$cy + $ring}]
 
     # Gate bar ends, both outside the guard ring
     return [list $left $top $right $bottom]
 }
 
-foreach {x y} [mos_wire $bbox(mp) 26 0.54 2.82 VDD K] {
+foreach {x y} [mos_wire $bbox(mp) 26 0.54 5 2.82 VDD K] {
     via1 $x $y
     stub $x $y A
 }
-foreach {x y} [mos_wire $bbox(mn) 8 0.48 2.775 VSS A] {
+foreach {x y} [mos_wire $bbox(mn) 4 0.48 5 2.775 VSS A] {
+    via1 $x $y
+    stub $x $y B
+}
+foreach {x y} [mos_wire $bbox(mi) 6 0.48 4 2.275 VSS F] {
     via1 $x $y
     stub $x $y B
 }
