@@ -88,12 +88,14 @@ box values 0 0 0 0
 # Cf is stacked over Ct. Ct's top plate and Cf's bottom plate are both node A
 # on metal 4. Cf is turned so that its own bottom-plate strip is on the left,
 # and its top plate (F) leaves on metal 5 to the right.
+# Ct's top-plate contacts end 2.66 um inside its 58.66 um outline, and Cf's
+# plate covers them by 0.13 um, with its metal 4 0.4 um beyond.
 set bbox(cf) [place $cell(cf) 0 0 180]
 set ct_right [expr {[lindex $bbox(cf) 2] + 2.13}]
 set bbox(ct) [place $cell(ct) [expr {$ct_right - 58.66}] 0.4]
 
-# Resistors under Cf left of Ct, staggered so that each lead passes below the
-# resistors to its right
+# Resistors under Cf left of Ct, staggered so that each bottom lead passes
+# below the resistors to its right
 set x 1.0
 set y 0.0
 foreach name {rp ri rn} {
