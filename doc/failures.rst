@@ -202,7 +202,15 @@ corners, which run with high resistance. Every binding row is met (rail at
 1 A 3.49 V at worst), but the 2 A stretch row rose from 4.13 V to 4.46 V at
 ss_hot and misses at the sf, 85 C crossing (4.52 V against 4.5 V). Two
 licon columns a strip would halve the licons' share and lengthen each row by
-about 60 %. That change has not been made.
+about 60 %.
+
+Fix: the inner strips were widened to 0.62 um with two licon columns, two
+mcon columns and two via1 columns, so each side has 14,000 licons. The
+script now prints 0.0979 and 0.0912 Ohm at the kit's high figures (0.0695
+and 0.0639 Ohm at typical), 0.189 Ohm for both sides, and the BigFET grew
+from 95.0 x 73.0 um to 128.0 x 73.0 um. The 2 A stretch row at the sf,
+85 C crossing fell from 4.52 V to 4.28 V (extracted, scratch run of tlp_2a
+at that crossing).
 
 
 1.15 Rail peak above 5.0 V at 2 A
@@ -232,3 +240,73 @@ testbench's. Its margin against the domain capacitance has not been
 analysed beyond the sweep. The specification holds the loop at 1 pF and
 1 nF, where it settles, and the datasheet gives 1 nF as the decoupling that
 keeps the loop settled.
+
+Fix: the holding loop was measured by a loop-gain testbench and damped by a
+proportional path beside Mn (note 1.18).
+
+1.17 Layout script drew over its old cells
+-------------------------------------------
+
+Rerunning the BigFET's script with wider strips gave 2138 DRC errors and
+VDD shorted to VSS. Magic had loaded the row and array cells that the last
+run had left in build/layout, and the generator drew the new array over
+them. Until then every rerun had drawn the same geometry, so nothing showed.
+The script now deletes its cells before it draws them.
+
+1.18 Holding loop phase margin of 18 deg with 10 nF
+---------------------------------------------------
+
+The loop-gain testbench (benches/loop_gain.sp, Tian's method with the loop
+opened at the detector's supply, latched at 0.74 A) gave a phase margin of
+17.6 to 20.9 deg at 10 nF and 28 to 37 deg at 1 nF on the schematic of the
+landed detector, with crossovers near 27 and 80 MHz. The loop integrates at
+node A (Rn against about 11 pF) with a low-frequency gain of about 12, so
+above the pole of node A the clamp's output impedance rises with frequency
+like an inductance. With 10 nF the rail's own pole falls onto node A's and
+the two form a lightly damped pair near 25 MHz, which is the ringing of note
+1.16. Cutting the loop gain with a narrower Mn, or the coupling gain with a
+larger Ct, raises the margin but slows the clamp's turn-on, so the 10 nF
+rail overshoots and settles late instead (runs/heavy_domain_on_attempt1.txt
+and attempt2.txt). The fix is a proportional path: Mi inverts node B into F
+and Cf couples F into node A, so at high frequency the BigFET's gate moves
+against the rail in proportion and no longer only through Mn's integration
+into node A. With Mn at 10 um, Ct 6.3 pF, Rn 3.3 kOhm and Rp 47 kOhm, the
+margin is 51.6 deg at worst and the 10 nF ripple 4.6 % (extracted, in the
+run named in the README's results table).
+
+1.19 Low coupling gain stalls a 1 pF holding pulse
+--------------------------------------------------
+
+With Ct at 12.2 pF (coupling gain about 0.23) the 10 V holding pulse on
+1 pF rippled by 12.7 % at ss_cold on the schematic, against the locked 5 %.
+Before the latch acts only the uncoupled part of the rail drives the
+BigFET, so the BigFET takes the 0.13 A on offer at about 2.1 V, and the rail
+then climbs to the holding voltage only as node A recovers through Rn,
+which takes about 35 ns. The coupling gain was kept near 0.4 (Ct 6.3 pF),
+where the stall lies close enough to the holding voltage.
+
+1.20 One NPN left out no longer lowers the holding voltage
+-----------------------------------------------------------
+
+With two NPNs a stage, one NPN left out of the drawn string moves the
+holding voltage by about 20 mV, and even a whole stage bypassed leaves
+2.20 V at ff_hot on the schematic, above the 2.1 V floor, so the
+dropped-diode fault was no longer caught. The string is not weakened for
+the sake of the fault. The planted fault is now a wiring slip that the
+string can show: node B's trunk tapped at the first stage's output, which
+bypasses two stages and gives 1.59 V on the transistors and a fitted 1.41 V
+on the model at ff_hot.
+
+1.21 On ratio at 10 nF below 0.8
+--------------------------------
+
+The project's own row heavy_domain_on asks that 10 ns after the rail
+reaches 90 % of the holding voltage on a 10 nF domain, the clamp carries at
+least 0.8 of its mean current. The design reaches 0.48 to 0.61 extracted
+(0.54 to 0.68 on the schematic). The rail still needs about 4 ns to climb
+the last 10 % at 0.08 V/ns, and the clamp then takes 6 to 8 ns to carry
+most of the 0.74 A. A stronger proportional path turns on faster, but it
+reached 0.77 only with the phase margin down to 45 deg and the 1 pF holding
+pulse near its 5 % limit (runs/heavy_domain_on_attempt3.txt). The row stays
+on signoff/pending with its best figure.
+
