@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN      := abeclamp_detector abeclamp_bigfet
+DRAWN      := abeclamp_detector abeclamp_bigfet abeclamp_pad
 
 export PDK_ROOT
 
