@@ -12,7 +12,7 @@ DRAWN      := abeclamp_detector abeclamp_bigfet abeclamp_pad
 export PDK_ROOT
 
 .PHONY: all layout model pictures signoff crossings waveforms kit-comparison rail \
-        tlp-iv cdomain-sweep standby-temp test pytest pending packages clean
+        tlp-iv cdomain-sweep standby-temp pad-substrate test pytest pending packages clean
 
 all: signoff
 
@@ -95,6 +95,11 @@ cdomain-sweep: layout model | $(PACKAGES)
 standby-temp: layout model | $(PACKAGES)
 	$(PYTHON) runs/standby_temp.py
 	$(PYTHON) runs/plot_standby_temp.py runs/standby_temp.txt doc/standby_temp.png
+
+# Substrate current of the up diode's vertical PNP under the 1 A pad zap,
+# outside CI. The record goes to runs/pad_substrate.txt.
+pad-substrate: layout model | $(PACKAGES)
+	$(PYTHON) runs/pad_substrate.py
 
 pending:
 	@echo "== signoff/pending"
