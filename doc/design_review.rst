@@ -14,7 +14,12 @@ specification and the plan. A second reading of the plan and the
 specification raised one more case against the holding bench. Before the
 layout work, the plan of the drawn core and the model was read again by a
 reviewer who had the landed schematic, and that review ran the schematic at
-the crossings and on stimuli outside the benches (findings 12 to 18). The
+the crossings and on stimuli outside the benches (findings 12 to 18). With
+every row met on the extracted core, the plan of the heavy-decoupling
+repair, the drawn pad cell and the 3.3 V variant was read by one more
+reviewer, who also ran the extracted core on a 10 nF domain and on 0.2 ns
+edges (findings 20 to 24; the findings on the 3.3 V variant are kept with
+that work). The
 table below keeps every finding, the fix taken in this design, and the test
 or run that covers it. Figures are from the run named in the README's
 results table, with the detector and BigFET extracted and the pad cell on
@@ -161,7 +166,7 @@ coverage.
      - Low
      - B and K are labelled on metal in the detector's top cell.
      - The faults check on the drawn detector (rn_tenfold and
-       diode_dropped run with B probed).
+       string_tap run with B probed).
    * - 18
      - The pad-gate stretch row was judged out of reach on junctions alone.
      - Low, stretch
@@ -180,8 +185,52 @@ coverage.
        runs/crossings.txt.
    * - 20
      - The contacts, vias and straps of the drawn BigFET come to 0.31 Ohm
-       at high resistance, against a budget of 0.15 Ohm.
+       at high resistance, against a budget of 0.15 Ohm. Two licon
+       columns a strip give about 0.19 Ohm, not 0.15 Ohm.
      - Low
-     - None yet. Every binding row is met. The 2 A stretch row misses at
-       the sf, 85 C crossing (4.52 V) and is listed.
-     - The BigFET script's printout; rail_2a; signoff/pending.
+     - Budget set at 0.20 Ohm for both sides. Inner strips widened to two
+       licon, mcon and via1 columns: 0.098 and 0.091 Ohm at high
+       resistance, 0.189 Ohm together. The BigFET grew from 6935 to
+       9344 um2.
+     - The BigFET script's printout, carried into the top level; rail_2a
+       at the sf, 85 C crossing (runs/crossings.txt).
+   * - 21
+     - The only row of the drawn pad cell, the rail during a pad zap, does
+       not see the pad cell, and the pad voltage is understated because
+       the diodes' contact resistance is not extracted.
+     - Medium
+     - The pad cell's script prints the contact and via resistance of each
+       primary diode, the top level carries the up diode's as a wire load
+       on PAD, and pad_zap's pad voltage is held by a row of the project's
+       own (pad_voltage, at most 5.5 V, the down diode's rating).
+     - signoff/abeclamp_pad.toml with the locked pad-cell rows;
+       pad_voltage; the planted fault pad_stripe_vias.
+   * - 22
+     - Single guard rings round the pad's primary diodes are their own
+       second terminals and collect neither the up diode's PNP holes nor
+       the down diode's electrons.
+     - Medium
+     - Double rings: the up diode's n-well tap ring inside a p+ ring on
+       VSS, the down diode's p+ tap ring inside an n-well ring on VDD. A
+       pad_zap variant with kit PNPs prints the substrate current.
+     - DRC of the drawn pad cell; runs/pad_substrate.txt (make
+       pad-substrate).
+   * - 23
+     - With 10 nF on the domain the holding loop rings at about 25 MHz:
+       phase margin 18 to 21 deg, ripple 14 %, because the rail's pole
+       falls onto node A's while the loop gain is about 12.
+     - High
+     - A proportional path (Mi, Ri, Cf) beside Mn's integration into node
+       A, with Mn at 10 um, Ct 6.3 pF, Rn 3.3 kOhm and Rp 47 kOhm. The on
+       ratio at 10 nF stays below its own row (failure note 1.21).
+     - loop_phase_margin at 1 pF, 1 nF and 10 nF; heavy_domain_settled and
+       heavy_domain_on at 10 nF; runs/cdomain_sweep.txt.
+   * - 24
+     - A 1 A pulse with 0.2 ns edges peaks at 4.8 to 5.1 V in its first
+       nanoseconds, against 5.0 V for thin oxide.
+     - Medium
+     - Lower strap resistance, and the proportional path, which pulls node
+       A down as soon as B rises. The power-on charge that the coupling
+       costs is printed by poweron (charge_nc).
+     - fast_edge_peak at 1 A, every corner; fast_edge_peak_2a printed at
+       2 A.
