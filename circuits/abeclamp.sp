@@ -21,11 +21,11 @@ rstrap_vss  DRN VSS  {strap_vss_ohm}
 
 * Pad diode contacts
 * Contact and via resistance of the up diode's anode and cathode in series at
-* the kit's high figures, as printed by layout/abeclamp_pad.tcl (0.527 Ohm at
+* the kit's high figures, as printed by layout/abeclamp_pad.tcl (0.351 Ohm at
 * typical). It is carried on PAD so that a zap from PAD to VDD sees it while
 * Msw and the secondary diodes keep the true rail. The down diode's own 0.473
 * Ohm (0.312 Ohm at typical) is less, so a zap from VSS into PAD is
 * overstated.
-rpad        PAD PADC 0.814
+rpad        PAD PADC 0.542
 
 .ends abeclamp

@@ -17,14 +17,16 @@
 * active secondary), so both down diodes are the native-threshold variant.
 
 * Primary diodes
-* Up diode, four 1 x 50 um stripes, 200 um2. At 1 A from PAD it drops about
-* 1.0 V at typical and the rail clamp sets the rest.
+* Up diode, six 1 x 50 um stripes, 300 um2. At 1 A from PAD it drops about
+* 1.0 V at typical and the rail clamp sets the rest. Six stripes rather
+* than four bring the anode and cathode contacts to 0.54 Ohm at high
+* resistance, which keeps the pad within 5.5 V at ss, -40 C.
 * Down diode, eight 1 x 50 um stripes, 400 um2. At 1 A from VSS into the pad
 * it drops 1.15 V at typical and 1.17 V at ss_cold, against 0.94 and 0.99 V
 * for the 200 um2 pw2nd_05v5 it replaces, and the gate stays above -0.6 V.
 * Half the area drops 28 mV more, because at 1 A the model is in high
 * injection.
-xdup   PAD  VDD  sky130_fd_pr__diode_pd2nw_05v5      area=200   perim=408     rs_int=0
+xdup   PAD  VDD  sky130_fd_pr__diode_pd2nw_05v5      area=300   perim=612     rs_int=0
 xddn   VSS  PAD  sky130_fd_pr__diode_pw2nd_05v5_nvt  area=400   perim=816     rs_int=0
 
 * Secondary resistor

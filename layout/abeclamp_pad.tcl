@@ -103,7 +103,7 @@ proc kit_resistance {variant} {
 
 set stripe_w     1.0
 set stripe_l     50.0
-set up_stripes   4
+set up_stripes   6
 set down_stripes 8
 
 set cell(up)   [device sky130_fd_pr__diode_pd2nw_05v5 [list w $stripe_w l $stripe_l nx $up_stripes]]
