@@ -77,13 +77,35 @@ def provenance(root=ROOT):
     return date.strftime("%Y-%m-%d %H:%M UTC"), commit_label(root, WATCHED)
 
 
+def only_rows_missed(output, code):
+    """Return True when exit status 1 comes from missed rows alone.
+
+    signoff sim exits with 1 when a row of the configuration misses, and
+    the curves run rows that a point of theirs may miss. Any run that gave
+    no value, any error, or a missing closing line still counts as failed.
+    """
+    lines = output.rstrip("\n").splitlines()
+    if code != 1 or not lines or not lines[-1].startswith("Not a sign-off"):
+        return False
+    rows = [line for line in lines if line.startswith("row ")]
+    missed = [line for line in rows if ", missed" in line]
+    trouble = [line for line in lines
+               if "error" in line.lower() or "gave no value" in line
+               or "not measured" in line]
+    return bool(missed) and not trouble
+
+
 def run_sim(command, root=ROOT):
-    """Run signoff sim and return its output; a non-zero exit raises."""
+    """Run signoff sim and return its output and exit status.
+
+    A non-zero exit raises, unless only rows were missed.
+    """
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     output = result.stdout + result.stderr
-    if result.returncode != 0:
+    if result.returncode != 0 and not only_rows_missed(output,
+                                                       result.returncode):
         raise SimFailed(output, result.returncode)
-    return output
+    return output, result.returncode
 
 
 def make_record(record, title, made_by, view, commands, body, notes=(),
@@ -102,14 +124,17 @@ def make_record(record, title, made_by, view, commands, body, notes=(),
         for command in commands:
             transcript.append("$ " + " ".join(command))
             try:
-                output = run_sim(command, root)
+                output, code = run_sim(command, root)
             except SimFailed as failure:
                 output, code = failure.args
                 transcript.extend(output.rstrip("\n").splitlines())
                 transcript.append(f"exit status {code}")
                 raise ValueError(f"signoff sim exited with status {code}")
             transcript.extend(output.rstrip("\n").splitlines())
-            transcript.append("exit status 0")
+            if code:
+                transcript.append(f"exit status {code}, from missed rows only")
+            else:
+                transcript.append("exit status 0")
             outputs.append(output)
         tables = body(outputs)
     except Exception as error:  # noqa: BLE001

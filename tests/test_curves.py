@@ -199,3 +199,29 @@ def test_record_of_failed_run(tmp_path, output, code):
     assert output in text
     with pytest.raises(ValueError, match="status"):
         read_tables(text)
+
+
+# Exit status of signoff sim
+
+MISSED = (CASES / "sim_rows_missed.log").read_text()
+
+
+def test_missed_rows_alone_pass():
+    assert curves.only_rows_missed(MISSED, 1)
+
+
+def test_exit_zero_or_two_is_not_a_missed_row():
+    assert not curves.only_rows_missed(MISSED, 0)
+    assert not curves.only_rows_missed(MISSED, 2)
+
+
+def test_missing_value_or_error_fails():
+    no_value = MISSED.replace("met: 3.1 %", "not measured: 1 of 1 runs gave no value:")
+    assert not curves.only_rows_missed(no_value, 1)
+    error = "ngspice: Error: no such device\n" + MISSED
+    assert not curves.only_rows_missed(error, 1)
+
+
+def test_cut_output_fails():
+    assert not curves.only_rows_missed(MISSED.rsplit("Not a sign-off", 1)[0], 1)
+    assert not curves.only_rows_missed("", 1)
