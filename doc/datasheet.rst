@@ -10,21 +10,25 @@ abeclamp, power-rail ESD clamp for 1.8 V on SKY130
 =============
 
 abeclamp is a power-rail ESD clamp macro for a 1.8 V analog domain on SKY130,
-with one sensor-input pad cell. It holds the rail at 3.5 V or less while it
+with one sensor-input pad cell. It holds the rail at 3.7 V or less while it
 sinks a 1 A, 100 ns transmission-line pulse (TLP), does not latch on a 2 ns
 power-on edge, releases within 300 ns after a supply glitch ends, and draws a
-few nA in standby. It is meant for a power-gated domain that ramps up fast at
-every frame.
+few nA in standby. Its holding loop stays settled with up to 5 nF of domain
+decoupling at every corner and crossing. It is meant for a power-gated domain
+that ramps up fast at every frame.
 
 The clamp device is a 5000 um pfet_01v8 BigFET from VDD to VSS. Its gate,
 node A, is held at VDD through Rn. A fast edge on VDD couples node A upward
 through the BigFET's own gate capacitances by only part of the edge, because
 the trim capacitor Ct holds A toward VSS, so the BigFET and the sense PMOS Mp
-turn on. Mp drives a string of three isolated-NPN diodes into node B, which
-Rp holds at VSS. Once B passes the threshold of the pull-down Mn, Mn pulls A
-low and the clamp latches. The latch can hold only while VDD is above the
-holding voltage, three diode drops plus Mn's gate voltage (2.70 V at ff,
-85 C, up to 3.40 V at ss, -40 C). That is above the 1.98 V supply, so a
+turn on. Mp drives a string of three isolated-NPN diode stages into node B,
+which Rp holds at VSS. Once B passes the threshold of the pull-down Mn, Mn
+pulls A low and the clamp latches. The latch can hold only while VDD is above
+the holding voltage, three diode drops plus Mn's gate voltage (2.80 V at ff,
+85 C, up to 3.45 V at ss, -40 C). Beside Mn, a fast path (Mi, Ri and Cf)
+moves node A against the rail in proportion, which damps the holding loop
+against a large domain capacitance. The holding voltage is above the 1.98 V
+supply, so a
 power-on edge or a glitch that has ended leaves the clamp off. The technique
 follows "PMOS-based power-rail ESD clamp circuit with adjustable holding
 voltage controlled by ESD detection circuit" (C.-T. Yeh and M.-D. Ker,
@@ -38,7 +42,7 @@ draws about 0.4 A there (section 8).
 ===============
 
 The macro is seven SPICE subcircuits. The detector (coupling, feedback and
-diodes) and the BigFET are drawn. The pad cell is a schematic.
+diodes), the BigFET and the pad cell are drawn.
 
 ::
 
@@ -60,24 +64,30 @@ The parts and their sizes are listed in the table below.
 ========================  ====================================================
 Part                      Device and size
 ========================  ====================================================
-Rn                        res_high_po, 0.35 x 2.75 um, 3.7 kOhm at typical
-Ct                        MIM capacitor (cap_mim_m3_1), 52 x 52 um, about 5.4 pF
+Rn                        res_high_po, 0.35 x 2.46 um, 3.35 kOhm at typical
+Ct                        MIM capacitor (cap_mim_m3_1), 56 x 56 um, about 6.3 pF
 Mp                        pfet_01v8, 120 / 0.25 um, 24 fingers
-Mn                        nfet_01v8, 30 / 0.18 um, 6 fingers
-Rp                        res_high_po, 0.35 x 95 um, about 95 kOhm
-D1 to D3                  npn_05v5_W1p00L2p00, diode-connected
+Mn                        nfet_01v8, 10 / 0.18 um, 2 fingers
+Rp                        res_high_po, 0.35 x 47 um, about 47 kOhm
+Mi                        nfet_01v8, 16 / 0.18 um, 4 fingers, gate on B
+Ri                        res_high_po, 0.35 x 8 um, VDD to F
+Cf                        MIM capacitor (cap_mim_m3_2), 70 x 70 um, F to A
+D1 to D3                  two npn_05v5_W1p00L2p00 a stage, diode-connected
 BigFET                    pfet_01v8, 5000 / 0.25 um, ten rows of 100 fingers
-Pad primary diodes        pd2nw_05v5 200 um2 up, pw2nd_05v5_nvt 400 um2 down
+Pad primary diodes        pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down
 Rsec                      res_high_po, 0.35 x 21.2 um, about 22 kOhm
 Pad secondary diodes      pd2nw_05v5 92.8 um2 up, pw2nd_05v5_nvt 20.25 um2 down
 Msw                       pfet_01v8, 4 / 0.25 um, gate on node A
-BigFET straps             0.156 Ohm (VDD side), 0.152 Ohm (VSS side)
+BigFET straps             0.0979 Ohm (VDD side), 0.0912 Ohm (VSS side)
+Pad diode contacts        0.542 Ohm on PAD (up diode, anode and cathode)
 ========================  ====================================================
 
-The strap resistances are the contact, via and strap resistance of the drawn
-BigFET at the kit's high sheet and contact figures, as printed by its layout
-script (0.108 and 0.105 Ohm at typical). Extraction is capacitance only, so
-the top level carries them as two resistors at every corner.
+The strap and contact resistances are those of the drawn BigFET and pad
+cell at the kit's high sheet and contact figures, as printed by their layout
+scripts (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical). Extraction is
+capacitance only, so the top level carries them as resistors at every
+corner. The fast path is not drawn in the block diagram: Mi (gate B, drain
+F) with Ri from VDD to F, and Cf from F to A.
 
 3 Pins
 ======
@@ -104,7 +114,7 @@ Condition                         Least      Greatest   Unit
 ================================  =========  =========  ======
 Supply VDD                        1.62       1.98       V
 Temperature                       -40        85         C
-Domain capacitance on VDD         1 pF       1 nF       (section 10.2)
+Domain capacitance on VDD         1 pF       5 nF       (section 10.2)
 Supply ramp at power-on           2 ns       any        0 to 1.98 V
 ================================  =========  =========  ======
 
@@ -125,14 +135,16 @@ ff_hot_phi    ff       1.98 V  85 C          high
 5 Electrical characteristics
 ============================
 
-The table below lists every row of the specification, the two rows that the
-design adds, and the model's row. Figures are from ``signoff run
-signoff/abeclamp.toml`` at commit bb52aff, with the detector and the
-BigFET simulated from their extracted netlists (capacitance only, with the
-strap resistance above) and the pad cell from its schematic. The worst
-figure over the five corners is given with its corner. Every ESD figure is
-the mean from 30 to 90 ns of the pulse, from 50 Ohm with 2 ns edges, into a
-1 pF domain unless a row says 1 nF.
+The table below lists every row of the specification, the rows that the
+design adds, and the model's rows. Figures are from ``signoff run
+signoff/abeclamp.toml`` at commit 3453fad, with the detector, the BigFET and
+the pad cell simulated from their extracted netlists (capacitance only, with
+the strap and contact resistances above). The worst figure over the five
+corners is given with its corner. Every ESD figure is the mean from 30 to
+90 ns of the pulse, from 50 Ohm with 2 ns edges, into a 1 pF domain unless
+a row says otherwise. The rows on 10 nF use the windows of the domain sweep
+(section 6.5), which start when the rail first reaches 90 % of the
+holding voltage.
 
 .. list-table::
    :header-rows: 1
@@ -146,79 +158,79 @@ the mean from 30 to 90 ns of the pulse, from 50 Ohm with 2 ns edges, into a
      - View
    * - Rail at a 1 A, 100 ns TLP on VDD
      - at most 4.0
-     - 3.494
+     - 3.625
      - V
      - ss_cold
      - extracted
    * - Rail at a 1 A TLP from PAD to VSS, typical
      - at most 4.0
-     - 3.141
+     - 3.304
      - V
      - tt
      - extracted
    * - Rail at a 1 A TLP from PAD to VSS, every corner
      - at most 4.0
-     - 3.494
+     - 3.625
      - V
      - ss_cold
      - extracted
    * - Holding voltage, ff, 85 C
      - at least 2.1
-     - 2.722
+     - 2.802
      - V
      - ff_hot
      - extracted
    * - Holding voltage, 10 mismatch samples, ff, 85 C
      - at least 2.1
-     - 2.717
+     - 2.800
      - V
      - ff_hot
      - extracted
    * - Clamp stays on: least current over mean, 10 to 95 ns
      - at least 0.5
-     - 0.915
+     - 0.933
      -
      - ss_cold, 1 nF
      - extracted
    * - Holding loop settled: rail peak to peak, 30 to 90 ns
      - at most 5
-     - 4.14
+     - 1.72
      - %
-     - tt, 1 nF
+     - ff_hot_phi, 1 nF
      - extracted
    * - Supply current from 100 ns after a 2 ns power-on to 1.98 V
      - at most 100
-     - 26.0
+     - 20.2
      - uA
      - ff_hot_phi
      - extracted
    * - Supply current from 300 ns after a 3.0 V, 50 ns glitch
      - at most 10
-     - 0.80
+     - 1.83
      - uA
-     - ff_hot_phi, 1 nF
+     - ss_cold, 1 nF
      - extracted
    * - Standby current at 1.8 V, tt, 27 C
      - at most 200
-     - 1.92
+     - 1.96
      - nA
      - tt
      - extracted
    * - Standby current at 1.98 V, ff, 85 C
      - at most 5000
-     - 5.72
+     - 5.88
      - nA
      - ff_hot
      - extracted
    * - Model against transistors, rail at 1 A
      - at most 10
-     - 0.32
+     - 1.19
      - %
-     - ff_hot_phi
+     - ff_hot
      - model and extracted
    * - Rail at a 2 A TLP (stretch)
      - at most 4.5
-     - 4.459
+     - 4.288
      - V
      - ss_hot
      - extracted
@@ -226,40 +238,84 @@ the mean from 30 to 90 ns of the pulse, from 50 Ohm with 2 ns edges, into a
      - at most 0.7
      - 0.186
      - V
-     - ss_cold
+     - ss_hot
      - extracted
    * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
      - at most 180
-     - 138.9
+     - 3.07
      - mV
      - ff_hot_phi
      - extracted
    * - Model's fitted holding voltage, ff, 85 C (own row)
      - at least 2.1
-     - 2.704
+     - 2.765
      - V
      - ff_hot
      - model
+   * - Holding-loop phase margin, 1 pF, 1 nF and 10 nF (own row)
+     - at least 45
+     - 51.6
+     - deg
+     - ff_hot, 10 nF
+     - extracted
+   * - Rail peak to peak on 10 nF, from the rail's reach (own row)
+     - at most 5
+     - 4.57
+     - %
+     - ss_cold, 10 nF
+     - extracted
+   * - Clamp on ratio on 10 nF, from the rail's reach (own row)
+     - at least 0.8
+     - 0.484
+     -
+     - ss_hot, 10 nF, missed
+     - extracted
+   * - Rail peak, first 10 ns of a 1 A TLP with 0.2 ns edges (own row)
+     - at most 5.0
+     - 4.586
+     - V
+     - ff_hot
+     - extracted
+   * - Pad voltage, 1 A TLP from PAD to VSS (own row)
+     - at most 5.5
+     - 5.301
+     - V
+     - ss_cold
+     - extracted
 
 The standby figures include ngspice's minimum conductance across each
 junction of the extracted BigFET, whose 1000 fingers are merged into one
-device, about 1.8 nA at 1.8 V. It is not a device leak. The stretch row for
-2 A is met at the five corners but misses at the crossing of the sf process
-and 85 C (4.521 V, from ``make crossings``), because the BigFET's contacts
-and straps come to 0.31 Ohm at high resistance against a budget of 0.15 Ohm.
+device, about 1.8 nA at 1.8 V. It is not a device leak. The on ratio on
+10 nF misses its row at every corner (0.48 to 0.61, failure note 1.21) and
+is listed on signoff/pending. The pad cell's own configuration holds the
+rail and the gate of the pad zap on the drawn cell alone (0.171 V above the
+rail at worst). Its LVS is open for a Magic read-back fault of the
+native-threshold diodes, listed on signoff/pending, and its extraction is
+checked against the schematic by signoff's pex check instead.
 
-Other figures at typical from the same run are listed below.
+Other figures from the same run are listed below, at tt.
 
-==============================================================  ===========  ======
-Figure                                                          tt           Unit
-==============================================================  ===========  ======
-Rail peak over the first 10 ns of the 1 A pulse                 3.96         V
-Rail peak over the first 10 ns, worst (ss_cold)                 4.19         V
-Node A during the 1 A pulse (30 to 90 ns)                       0.61         V
-Coupling gain at 50 MHz (0.395 to 0.447 over the corners)       0.433
-Clamp peak during the glitch, 1 pF / 1 nF                       515 / 876    mA
-Clamp peak during the 2 ns power-on edge                        26.0         mA
-==============================================================  ===========  ======
+================================================================  ==============  ======
+Figure                                                            tt              Unit
+================================================================  ==============  ======
+Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      4.01            V
+Rail peak over the first 10 ns, worst (ss_cold)                   4.19            V
+Node A during the 1 A pulse (30 to 90 ns)                         0.87            V
+Coupling gain at 50 MHz (0.369 to 0.424 over the corners)         0.407
+Holding-loop crossover, 1 pF / 1 nF / 10 nF                       86 / 27 / 15    MHz
+Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    88 / 96 / 53    deg
+Rail peak, 0.2 ns edges, 2 A (6.40 to 6.99 V over the corners)    6.72            V
+Clamp peak during the glitch, 1 pF / 1 nF                         415 / 697       mA
+Clamp peak during the 2 ns power-on edge                          36.6            mA
+Charge of the first 100 ns of the power-on edge                   0.169           nC
+Pad voltage at 1 A from PAD                                       4.86            V
+================================================================  ==============  ======
+
+The power-on charge is the supply charge from the start of the 2 ns edge
+to 100 ns later. It is 0.085 to 0.63 nC over the corners (0.63 nC at
+ff_hot_phi), of which the BigFET carries all but the domain's and the
+macro's own charging. The kit's clamp is compared in section 8.
+
 
 6 Typical curves
 ================
@@ -506,27 +562,30 @@ V_fet, R_fet      line through pulses at 1.5 and 2 A
 V_trig, t_latch   fixed at 0.7 V and 1 ns
 ================  ============================================================
 
-The parameters at each corner from the run of section 5 are listed below.
+The parameters at each corner from the run of section 5 (commit 3453fad)
+are listed below.
 
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
 Corner         G      τ (ns)  C_in    Leak    V_h     R_on     V_fet   R_fet    Rail,   Rail,   Error
                               (pF)    (nA)    (V)     (Ohm)    (V)     (Ohm)    trans.  model   (%)
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
-tt             0.423  40.5    5.67    2.20    3.038   0.107    0.986   1.560    3.141   3.148   0.25
-ss_cold        0.416  47.4    5.98    1.92    3.401   0.099    2.194   0.903    3.494   3.502   0.22
-ss_hot         0.390  47.7    5.82    3.31    2.731   0.144    0.603   1.926    2.880   2.887   0.24
-ff_hot         0.441  34.3    5.40    5.83    2.704   0.123    0.610   1.765    2.826   2.834   0.29
-ff_hot_phi     0.392  51.2    5.59    5.83    2.693   0.116    0.586   1.774    2.806   2.815   0.32
+tt             0.427  36.6    7.41    2.35    3.089   0.226    1.753   1.109    3.304   3.320   0.48
+ss_cold        0.421  42.8    7.75    2.00    3.453   0.159    3.078   0.419    3.625   3.619   0.16
+ss_hot         0.396  43.0    7.59    3.50    2.782   0.291    0.935   1.675    3.057   3.086   0.93
+ff_hot         0.444  31.2    7.09    5.96    2.765   0.274    1.056   1.466    3.011   3.047   1.19
+ff_hot_phi     0.399  46.1    7.27    5.95    2.728   0.253    0.962   1.501    2.962   2.989   0.92
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
 
 The leak is the standby current at the corner's supply, and g_leak is that
 current over the supply. The rails are the means from 30 to 90 ns of the
 1 A pulse on the transistors and on the model, and the error is the row
-model_rail_1a. The model's rail is within 0.33 % of the transistors' at
+model_rail_1a. The model's rail is within 1.2 % of the transistors' at
 every corner, against the specification's 10 %. V_fet and R_fet rest on two
-pulses. At ss_cold the 1.5 A pulse still lies near the holding line, with
-node A at about 0.3 V in a scratch run, so they come out as 2.19 V and
-0.90 Ohm there. They matter only above about 1.2 A.
+pulses. At ss_cold the 1.5 A and 2 A pulses still lie near the holding line,
+so they come out as 3.08 V and 0.42 Ohm there. They matter only above about
+1.2 A. The holding line is about twice as steep as before the fast path was
+added (0.16 to 0.29 Ohm), because the loop's low-frequency gain was lowered
+to 6 to 8 (15 to 18 dB, section 5) for the 10 nF domain.
 
 7.3 Limits of the model
 -----------------------
@@ -538,16 +597,18 @@ its fit. V_trig and t_latch are not fitted, so the first nanoseconds of a
 pulse are not held to the transistors. In the rail check of section 6.6 the
 model's peak at the zapped clamp is 4 % low and at the far end 7 % high,
 while the mean rails agree within 0.4 %. The model does not show the few
-nanoseconds of coupled current on a power-on edge (26 mA peak at tt), nor
+nanoseconds of coupled current on a power-on edge (37 mA peak at tt), nor
 the dip of the rail when node A is coupled below VSS by a fast falling edge.
 The smooth edges of the latch let a latched model clamp carry up to about
 10 mA (at tt) in the last 20 mV below V_h before the latch drops.
 
 The model's fitted holding voltage is held at ff, 85 C to the specification's
 2.1 V by the own row of section 5, so that a slip that lowers the
-transistors' holding voltage also fails the model. With one NPN left out of
-the drawn string (the diode_dropped fault), model_check fits V_h = 2.029 V
-at ff_hot against 2.704 V for the drawn design, and the row fails.
+transistors' holding voltage also fails the model. With node B's trunk
+tapped at the first stage of the drawn string (the string_tap fault),
+model_check fits V_h = 1.41 V at ff_hot against 2.765 V for the drawn
+design, and the row fails. The model has no term for the fast path: its
+coupling and holding line are fitted with the path in place.
 
 8 Comparison with the kit's clamp
 =================================
@@ -620,27 +681,38 @@ limit. Its area is about half of abeclamp's, whose detector alone takes
 9 Layout
 ========
 
-The detector and the BigFET are drawn by Magic scripts under layout/ and
-rendered from their GDS by layout/render.py (``make pictures``). Areas are
-bounding boxes.
+The detector, the BigFET and the pad cell are drawn by Magic scripts under
+layout/ and rendered from their GDS by layout/render.py (``make pictures``).
+Areas are bounding boxes, from the scripts' printout and signoff's area
+figure at commit 3453fad.
 
 ==================  ===============  ==========  ============================
 Block               Size (um)        Area (um2)  Source
 ==================  ===============  ==========  ============================
-abeclamp_detector   106.5 x 53.3     5672        drawn
-abeclamp_bigfet     95.0 x 73.0      6935        drawn
-abeclamp_pad        not drawn        about 2970  sum of its parts, estimated
+abeclamp_detector   112.3 x 71.0     7977        drawn (5672 before the fast path)
+abeclamp_bigfet     128.0 x 73.0     9344        drawn (6935 with one licon column)
+abeclamp_pad        84.4 x 58.6      4946        drawn
 ==================  ===============  ==========  ============================
 
 .. image:: abeclamp_detector.png
 
 .. image:: abeclamp_bigfet.png
 
-The detector holds Rp and Rn at the left, the MIM of Ct, five metal 3 trunks
-(VSS, A, VDD, K, B), Mn and Mp with a dummy finger at each end, and the three
-NPNs in one row. The BigFET has ten rows of 100 fingers with the drains
-inside, metal 2 and 3 straps over the rows, an n-tap stripe between rows, a
-p+ ring on VSS, and metal 4 and 5 buses at both ends.
+.. image:: abeclamp_pad.png
+
+The detector stacks Cf (cap_mim_m3_2) over Ct (cap_mim_m3_1), with node A on
+the metal 4 between them, and places Rp, Ri and Rn under the part of Cf
+that overhangs Ct. Mn and Mp are one group with a dummy finger at each end,
+Mi has its own dummies, and the six NPNs sit in three rows of two, one stage
+a row. B, K and F are labelled on metal 3 trunks. The BigFET has ten rows of
+100 fingers with the drains inside, two licon columns on every inner strip,
+metal 2 and 3 straps over the rows, an n-tap stripe between rows, a p+ ring
+on VSS, and metal 4 and 5 buses at both ends. The pad cell has the up diode
+as six 1 x 50 um stripes, each in its own n-tap ring on VDD, inside a p+
+ring on VSS that collects the holes of its vertical PNP, and the down diode
+as eight native-threshold stripes with their p+ rings on VSS, inside an
+n-well ring on VDD that collects its electrons. Rsec, the secondary diodes
+and Msw sit beside GATE, and the ports are labelled on metal 3.
 
 10 Application notes
 ====================
@@ -662,29 +734,32 @@ sits.
 10.2 Decoupling range
 ---------------------
 
-The macro meets every row of the specification with 1 pF and with 1 nF on
-the domain. From 1 pF to 1 nF its holding loop settles within 5 %. With
-more decoupling the clamp still fires and holds the rail under 4.0 V at 1 A
-up to 10 nF, but the holding loop rings (6 % at 2 nF, up to 17 % at 5 nF),
-and at 10 nF the clamp only just stays on through a 100 ns pulse (on ratio
-0.54). Keep the decoupling that the clamp sees within 1 nF for a settled
-loop, or beyond 2 nF check the domain's own tolerance of the ringing. A
-large domain also filters a supply glitch so that the clamp never fires
-(10 nF at tt, 5 nF at ss_cold), which is harmless.
+The holding loop is damped by its fast path and holds a phase margin of
+51.6 deg or more at 1 pF, 1 nF and 10 nF at every corner (section 5). With
+up to 5 nF the rail settles within 5 % and the clamp takes over a pulse
+promptly at every corner and at every crossing of the specification's
+ranges. With 10 nF it settles within 4.6 % at the five corners, but it
+takes the pulse over more slowly (on ratio 0.48 to 0.61 against the
+design's own 0.8), and at -40 C with low passives (a crossing) the slow
+ramp of a 10 nF rail fires the latch only at about 5.4 V, over the 5.0 V
+oxide budget. The macro is therefore rated for 5 nF of decoupling on the
+domain. A large domain also filters a supply glitch so
+that the clamp never fires, which is harmless.
 
 10.3 Supply events
 ------------------
 
 The clamp stays off on a supply edge as fast as 2 ns as long as the rail
-stays below the holding voltage, 2.70 V at ff, 85 C. A supply overshoot
+stays below the holding voltage, 2.80 V at ff, 85 C. A supply overshoot
 above that on a fast edge fires the clamp, which then draws about 0.5 A
-from a 4.7 Ohm supply until the overshoot ends, and releases within about
-120 ns at typical. A regulator's overshoot on the domain must stay below
-2.7 V with a margin. While the clamp is latched, the active secondary Msw ties the sensor
+from a 4.7 Ohm supply until the overshoot ends, and releases within 300 ns
+(under 2 uA 300 ns after the glitch at every corner). A regulator's
+overshoot on the domain must stay below 2.8 V with a margin. While the clamp is latched, the active secondary Msw ties the sensor
 gate to the rail, so the sensor input reads near the rail during the event.
-A falling rail edge of 0.2 ns couples node A below VSS and the BigFET draws
-from the supply until A recovers through Rn: behind 1 Ohm the rail dips by
-up to 139 mV 30 ns after such an edge (own row of section 5).
+A 2 A pulse with 0.2 ns edges on the powered rail leaves the rail within
+3.1 mV of the supply 30 ns after its falling edge (own row of section 5).
+A 1 A pulse with 0.2 ns edges peaks at 4.59 V at worst in its first
+nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
 
 10.4 What the macro does not protect
 ------------------------------------
@@ -698,6 +773,28 @@ up to 139 mV 30 ns after such an edge (own row of section 5).
   path are the chip's.
 - CDM and system-level (IEC) pulses were not simulated, and the 2 kV HBM
   figure of section 6.6 comes from the behavioural model.
-- Above 1.8 A (ss_hot) the rail peaks above 5.0 V for the first few
-  nanoseconds of a pulse (section 6.1).
-- The pad cell is not drawn, and its area is an estimate.
+- A 2 A pulse peaks above 5.0 V for the first few nanoseconds, and one
+  with 0.2 ns edges at up to 7.0 V (section 5).
+- The pad holds 5.3 V at worst at 1 A from PAD (ss, -40 C), against the
+  5.5 V rating of its down diode. On a positive pad zap about a fifth of
+  the current leaves the up diode as substrate current of its vertical
+  PNP (section 10.5).
+
+10.5 Pad cell under a zap
+-------------------------
+
+During a 1 A zap from PAD to VSS the current runs through the up diode
+into VDD and through the rail clamp. The pad then sits at the rail plus the
+up diode's drop and its 0.54 Ohm of contacts: 4.40 to 5.30 V over the
+corners (pad_voltage, section 5). The down diode stands reverse-biased
+across that voltage, so the pad is held to its 5.5 V rating. The up diode
+is also the emitter of a vertical PNP whose collector is the substrate.
+``make pad-substrate`` (runs/pad_substrate.txt) places kit pnp_05v5
+devices beside the up diode in proportion to its area and gives 201 to
+243 mA of substrate current at 1 A, 20 to 24 % of the pad current. That
+record was made with the previous four-stripe up diode (commit 612e7a3).
+The p+ ring on VSS round the up diode collects these holes, and the
+n-well ring on VDD round the down diode collects the electrons of a
+negative zap. Neither ring is simulated: ngspice's diode models show
+neither path and extraction is capacitance only.
+

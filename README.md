@@ -12,11 +12,14 @@ The clamp device is a 5000 um pfet_01v8 BigFET from VDD to VSS. Its gate,
 node A, is held at VDD by Rn. A fast edge on VDD couples A upward through the
 BigFET's own gate capacitances by only part of the edge, because the trim
 capacitor Ct holds A toward VSS, so the BigFET and the sense PMOS Mp turn on.
-Mp drives a string of three isolated-NPN diodes into node B, which Rp holds at
-VSS. Once B passes the threshold of the pull-down Mn, Mn pulls A low and the
-clamp latches. The latch holds only while VDD is above the holding voltage
-(three diode drops plus Mn's gate voltage, 2.72 V at ff, 85 C), which is above
-the 1.98 V supply, so a power-on edge or a glitch that ends releases the clamp.
+Mp drives a string of three isolated-NPN diode stages into node B, which Rp
+holds at VSS. Once B passes the threshold of the pull-down Mn, Mn pulls A low
+and the clamp latches. The latch holds only while VDD is above the holding
+voltage (three diode drops plus Mn's gate voltage, 2.80 V at ff, 85 C), which
+is above the 1.98 V supply, so a power-on edge or a glitch that ends releases
+the clamp. A fast path beside Mn (Mi inverts B into node F, and Cf couples F
+into A) damps the holding loop, so it stays settled with several nF of domain
+decoupling.
 The technique is that of "PMOS-based power-rail ESD clamp circuit with
 adjustable holding voltage controlled by ESD detection circuit" (C.-T. Yeh and
 M.-D. Ker, Microelectronics Reliability, 2012).
@@ -39,107 +42,93 @@ M.-D. Ker, Microelectronics Reliability, 2012).
 ```
 
 The macro is seven SPICE subcircuits under circuits/, listed in the table
-below. The detector and the BigFET are drawn by Magic scripts under layout/
-and signed off on their extracted netlists. The pad cell is signed off on
-its schematic, and the top level is included by the testbenches.
+below. The detector, the BigFET and the pad cell are drawn by Magic scripts
+under layout/ and signed off on their extracted netlists, and the top level
+is included by the testbenches.
 
 | Cell | Ports | Contents |
 |---|---|---|
-| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.7 kOhm), Ct (MIM, 52 x 52 um, about 5.4 pF) |
-| abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 30/0.18 um), Rp (res_high_po, 95 kOhm) |
-| abeclamp_diodes | K B VSS | three diode-connected npn_05v5_W1p00L2p00 |
-| abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B and K labelled |
-| abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each; drawn |
-| abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 up, pw2nd_05v5_nvt down), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A) |
-| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, and the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) |
+| abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.35 kOhm), Ct (MIM, 56 x 56 um, about 6.3 pF) |
+| abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 10/0.18 um), Rp (res_high_po, 47 kOhm), and the fast path: Mi (nfet_01v8, 16/0.18 um), Ri (res_high_po, VDD to F), Cf (MIM, 70 x 70 um, F to A) |
+| abeclamp_diodes | K B VSS | three stages of two diode-connected npn_05v5_W1p00L2p00 |
+| abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B, K and F labelled |
+| abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each, two licon columns a strip; drawn |
+| abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down, double guard rings), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A); drawn |
+| abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) and the up diode's contacts on PAD (0.542 Ohm) |
 
-The two strap resistances are printed by layout/abeclamp_bigfet.tcl from its
-own geometry at the kit's high figures (0.0695 and 0.0639 Ohm at typical). The
-top level carries the high figures at every corner, because the rows that
-bind are worst at the slow corners, which run with high resistance.
+The strap and contact resistances are printed by layout/abeclamp_bigfet.tcl
+and layout/abeclamp_pad.tcl from their own geometry at the kit's high
+figures (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical). The top level
+carries the high figures at every corner, because the rows that bind are
+worst at the slow corners, which run with high resistance.
 
 ## 2 Results
 
 The table below is spec/table.md of `signoff run signoff/abeclamp.toml` on
-2026-12-24 at commit bb52aff, which ends SIGNOFF PASS. The detector and the BigFET are simulated from
-their extracted netlists (capacitance only, with the strap resistance above)
-and the pad cell from its schematic, with junction areas. signoff labels each
-row "met on the schematic" because the pad cell is not drawn. Every ESD figure
-is the mean from 30 to 90 ns of the pulse. The rows are held at the four
-corners of the specification and at ff_hot_phi (ff, 1.98 V, 85 C, resistors
-and capacitors high), a crossing added as a fifth corner.
+2026-12-24 at commit 3453fad, which ends SIGNOFF OPEN: the one failing item,
+heavy_domain_on, is on signoff/pending. The detector, the BigFET and the pad
+cell are simulated from their extracted netlists (capacitance only, with the
+strap and contact resistances above), with junction areas. Every ESD figure
+is the mean from 30 to 90 ns of the pulse unless the row says otherwise.
+The rows are held at the four corners of the specification and at ff_hot_phi
+(ff, 1.98 V, 85 C, resistors and capacitors high), a crossing added as a
+fifth corner. The last seven rows are the project's own.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| function_typical: rail, 1 A TLP from PAD to VSS, typical | at most 4 | 3.141 | V | tt | met |
-| function_corners: rail, 1 A TLP from PAD to VSS | at most 4 | 3.494 | V | ss_cold | met |
-| rail_1a: rail, 1 A TLP from VDD to VSS | at most 4 | 3.494 | V | ss_cold | met |
-| holding_voltage: fast, 85 C | at least 2.1 | 2.722 | V | ff_hot | met |
-| holding_stays_on: least over mean clamp current, slow, -40 C | at least 0.5 | 0.915 | | ss_cold, 1 nF | met |
-| holding_loop_settled: rail peak to peak, 30 to 90 ns | at most 5 | 4.14 | % | tt, 1 nF | met |
-| holding_voltage_mismatch: 10 samples, fast, 85 C | at least 2.1 | 2.717 | V | ff_hot | met |
-| rail_2a (stretch): rail, 2 A TLP | at most 4.5 | 4.459 | V | ss_hot | met |
-| pad_gate_overshoot (stretch): gate above rail | at most 0.7 | 0.186 | V | ss_cold | met |
-| poweron_current: from 100 ns after a 2 ns ramp to 1.98 V | at most 100 | 26.0 | uA | ff_hot_phi | met |
-| glitch_release: from 300 ns after the glitch | at most 10 | 0.80 | uA | ff_hot_phi, 1 nF | met |
-| leakage_typical: 1.8 V, typical, 27 C | at most 200 | 1.92 | nA | tt | met |
-| leakage_hot: 1.98 V, fast, 85 C | at most 5000 | 5.72 | nA | ff_hot | met |
-| fast_edge_release (own row): rail below the supply 30 ns after a 0.2 ns edge | at most 180 | 138.9 | mV | ff_hot_phi | met |
-| model_rail_1a: model against extracted transistors, rail at 1 A | at most 10 | 0.32 | % | ff_hot_phi | met |
-| model_holding_voltage (own row): model's fitted holding voltage, fast, 85 C | at least 2.1 | 2.704 | V | ff_hot | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | at most 4 | 3.3038 | V | tt | 3.3038 | 3.3038 | met |
+| Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | at most 4 | 3.6251 | V | ss_cold | 2.9623 | 3.6251 | met |
+| Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns (extracted) | at most 4 | 3.6252 | V | ss_cold | 2.9623 | 3.6252 | met |
+| Holding voltage, fast process, 85 C (extracted) | at least 2.1 | 2.8023 | V | ff_hot | 2.8023 | 2.8023 | met |
+| Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C (extracted) | at least 0.5 | 0.93275 |  | ss_cold cdomain=1e-09 | 0.93275 | 0.99797 | met |
+| Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | at most 5 | 1.7237 | % | ff_hot_phi cdomain=1e-09 | 0.49522 | 1.7237 | met |
+| Holding voltage over 10 mismatch samples, fast process, 85 C | at least 2.1 | 2.8005 | V | ff_hot sample 7 | 2.8005 | 2.8064 | met |
+| Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns (extracted) | at most 4.5 | 4.288 | V | ss_hot | 3.921 | 4.288 | met (stretch) |
+| Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | at most 0.7 | 0.18613 | V | ss_hot | 0.16296 | 0.18613 | met (stretch) |
+| Supply current from 100 ns after a 2 ns power-on ramp to 1.98 V | at most 100 | 20.176 | uA | ff_hot_phi | 7.9687 | 20.176 | met |
+| Supply current from 300 ns after a 3.0 V, 50 ns glitch on 1.98 V through 4.7 ohm | at most 10 | 1.8254 | uA | ss_cold cdomain=1e-09 | 0.62316 | 1.8254 | met |
+| Standby supply current at 1.8 V, typical, 27 C | at most 200 | 1.9579 | nA | tt | 1.9579 | 1.9579 | met |
+| Standby supply current at 1.98 V, fast process, 85 C | at most 5000 | 5.8833 | nA | ff_hot | 5.8833 | 5.8833 | met |
+| Model against extracted transistors, rail voltage at 1 A | at most 10 | 1.191 | % | ff_hot | 0.1566 | 1.191 | met |
+| Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | at most 180 | 3.0695 | mV | ff_hot_phi | 0.0265 | 3.0695 | met |
+| Holding voltage of the model as fitted to the drawn blocks, fast, 85 C | at least 2.1 | 2.7651 | V | ff_hot | 2.7651 | 2.7651 | met |
+| Phase margin of the holding loop, latched at 0.14 A (1 pF) and 0.74 A (1 nF, 10 nF), opened at the detector's supply | at least 45 | 51.589 | deg | ff_hot cdomain=1e-08 | 51.589 | 113.3 | met |
+| Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | at most 5 | 4.5655 | % | ss_cold cdomain=1e-08 | 2.6156 | 4.5655 | met |
+| Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | at least 0.8 | 0.48413 |  | ss_hot cdomain=1e-08 | 0.48413 | 0.60623 | missed |
+| Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | at most 5 | 4.5864 | V | ff_hot ipulse=1 | 4.2255 | 4.5864 | met |
+| Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | no limit | 6.7158 | V | tt ipulse=2 | 6.4018 | 6.9879 | measured (stretch) |
+| Pad voltage, 1 A TLP from PAD to VSS, with the pad cell's diode contacts as wire loads | at most 5.5 | 5.3005 | V | ss_cold | 4.4004 | 5.3005 | met |
 
-Each drawn block also passes its own configuration of kind analog: `signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding
-voltage 2.722 V at ff_hot) and `signoff run signoff/abeclamp_bigfet.toml`
-(drc, lvs, pex, rail at 1 A 3.493 V at ss_cold), both SIGNOFF PASS.
-The standby figures include ngspice's minimum conductance across each
-junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V (failure
-note 1.10).
+`signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding voltage
+2.80 V at ff_hot) and `signoff run signoff/abeclamp_bigfet.toml` (drc, lvs,
+pex, rail at 1 A) end SIGNOFF PASS at the same commit.
+`signoff run signoff/abeclamp_pad.toml` ends SIGNOFF OPEN: drc, pex, its
+rows on the drawn cell (gate 0.171 V above the rail, pad 5.30 V) and its
+planted fault pass, and lvs is open. Read back from the GDS, Magic leaves
+the cathodes of the native-threshold diodes on nets of their own, while the
+cell's own extraction from Magic's database connects them and matches the
+schematic in signoff's pex check. That item is on signoff/pending with the
+reason. The standby figures include ngspice's minimum conductance across
+each junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V
+(failure note 1.10).
 
-The clamp's behaviour at the typical corner is shown by the figures below,
-printed by the same run's testbenches (extracted detector and BigFET, tt,
-1 pF domain unless noted). During the 1 A pulse node A is held at 0.61 V, so
-the BigFET is driven with about 2.5 V of source-gate voltage. The glitch fires
-the latch and the clamp then releases, while the power-on edge draws a short
-current through the coupled BigFET but never lifts B to Mn's threshold.
+The holding loop was redesigned for domains of several nF (failure notes
+1.18 to 1.21). On the same testbenches the landed detector gave a phase
+margin of 18 to 21 deg and a 10 nF ripple of 11 to 14 % (schematic,
+runs/heavy_domain_on_attempt1.txt). The 10 nF on ratio misses the project's
+own 0.8 (0.48 to 0.61) after three recorded attempts
+(runs/heavy_domain_on_attempt1.txt to attempt3.txt), and at -40 C with low
+passives a 10 nF domain fires the latch late, so the macro is rated for
+5 nF (datasheet section 10.2).
 
-| Bench | Figure | tt | Unit |
-|---|---|---|---|
-| tlp_1a | rail_peak_v, 0 to 10 ns | 3.96 | V |
-| tlp_1a | gate_peak_v (node A), 0 to 10 ns | 1.82 | V |
-| tlp_1a | b_peak_v, 0 to 10 ns | 1.56 | V |
-| tlp_1a | gate_mean_v (node A), 30 to 90 ns | 0.61 | V |
-| glitch | clamp_peak_ma, 1 pF / 1 nF | 515 / 876 | mA |
-| glitch | b_peak_v, 1 pF | 1.63 | V |
-| glitch | current_ua from 300 ns after the glitch, 1 pF | 0.15 | uA |
-| poweron | clamp_peak_ma during the edge | 26.0 | mA |
-| poweron | b_peak_v | 0.36 | V |
-| poweron | current_ua from 100 ns after the edge | 15.6 | uA |
-| poweron | coupling_gain at 50 MHz | 0.433 | |
-| fast_edge | rail_min_v after the falling edge | 1.64 | V |
-
-The rail peak over the first 10 ns of the 1 A pulse is 4.19 V at worst
-(ss_cold), under the 5.0 V budget for thin oxide. The coupling gain is 0.395
-to 0.447 over the five corners, below the 0.60 to 0.70 first planned,
-because at 0.64 the latch missed the glitch at -40 C and a 1 nF domain rang in
-the holding loop. doc/failures.rst gives the cases and doc/design_review.rst
-the review record. The fast_edge bench shows one thing an
-integrator must know: when a pulse with a 0.2 ns falling edge ends on a
-powered rail, node A is coupled below VSS and the BigFET keeps drawing from
-the supply until A recovers through Rn, so behind 1 Ohm the rail dips to
-1.41 V at ff_hot and 1.38 V at ss_hot for a few nanoseconds (failure note 1.8). While a supply
-glitch holds node A low, the active secondary Msw ties the sensor gate to the
-rail, so the input reads near the rail for the length of the event (2.88 V at
-tt in a scratch copy of the glitch bench with the extracted core, against
-0.80 V with Msw removed).
-
-The crossings of the specification's ranges (slow and cold with passives low,
-fast and hot at 1.62 V and with passives high, sf and fs at both
+The crossings of the specification's ranges (slow and cold with passives
+low, fast and hot at 1.62 V and with passives high, sf and fs at both
 temperatures) are run by `make crossings` on the schematic and on the
 extracted core, outside CI. runs/crossings.txt holds the record, made at
-commit ed04c81. Every binding row and the project's own rows are met there on
-both, and the model, fitted afresh at each crossing, stays within 0.35 % of
-the extracted transistors at 1 A (fs, 85 C). The stretch row rail_2a misses
-at the sf, 85 C crossing (4.521 V extracted) and is listed on
+commit 3453fad. Every row of the specification is met there on both views,
+the 2 A stretch row included (4.34 V at worst, sf, 85 C). The project's
+10 nF rows miss at ss_cold_plo and fs_cold, and the loop-gain testbench
+finds no latched operating point at fs_cold; both are listed on
 signoff/pending.
 
 ### 2.1 Layout
@@ -150,18 +139,26 @@ drawn cells.
 
 | Block | Size | Area |
 |---|---|---|
-| abeclamp_detector | 106.5 x 53.3 um | 5672 um2 |
+| abeclamp_detector | 112.3 x 71.0 um | 7977 um2 |
 | abeclamp_bigfet | 128.0 x 73.0 um | 9344 um2 |
+| abeclamp_pad | 84.4 x 58.6 um | 4946 um2 |
 
 ![abeclamp_detector](doc/abeclamp_detector.png)
 
 ![abeclamp_bigfet](doc/abeclamp_bigfet.png)
 
-The detector holds Rp and Rn at the left, the 52 um MIM of Ct, five metal 3
-trunks (VSS, A, VDD, K, B), Mn and Mp with a dummy finger at each end, and the
-three NPNs in one row. The BigFET has ten rows of 100 fingers with drains
-inside, metal 2 and 3 straps over the rows, an n-tap stripe between rows, a
-p+ ring on VSS, and metal 4 and 5 buses at both ends.
+![abeclamp_pad](doc/abeclamp_pad.png)
+
+The detector stacks Cf over Ct with node A on the metal 4 between them, and
+holds Rp, Ri and Rn under the part of Cf that overhangs Ct, Mn and Mp with a
+dummy finger at each end, Mi, and the six NPNs in three rows of two. Before
+the fast path it was 106.5 x 53.3 um. The BigFET has ten rows of 100 fingers
+with drains inside and two licon columns on every inner strip, metal 2 and 3
+straps over the rows, an n-tap stripe between rows, a p+ ring on VSS, and
+metal 4 and 5 buses at both ends. With one licon column it was 95.0 x
+73.0 um. The pad cell holds the up diode's six stripes in n-tap rings inside
+a p+ ring on VSS, the down diode's eight stripes in p+ rings inside an
+n-well ring on VDD, and Rsec, the secondary diodes and Msw beside GATE.
 
 ### 2.2 Behavioural model
 
@@ -175,7 +172,7 @@ corner to the extracted detector and BigFET: G and tau from a small rail
 step, Vh and Ron from pulses of 0.1 to 0.75 A, the fully driven BigFET from
 1.5 and 2 A, and the standby current from a slow ramp. It then runs model
 and transistors on the same 1 A pulse. In the run of the table above their
-rails agree within 0.33 % at every corner (model_rail_1a). The equations, the parameters at each corner
+rails agree within 1.2 % at every corner (model_rail_1a). The equations, the parameters at each corner
 and the model's limits are in section 7 of the datasheet. `make rail` runs
 twenty fitted models on a resistive bus under a 1 A TLP and a 2 kV HBM
 pulse, and checks the model once against three extracted clamps
@@ -184,7 +181,7 @@ pulse, and checks the model once against three extracted clamps
 ## 3 Use
 
 `make` installs the Python packages of requirements.txt with pip when that
-file has changed, draws the detector and the BigFET into build/layout,
+file has changed, draws the detector, the BigFET and the pad cell into build/layout,
 compiles the model into build/model, runs `signoff run` on every
 configuration under signoff/, and then prints signoff/pending, the list of
 what is not met yet. `make test` runs the Python tests with pytest first.
@@ -194,7 +191,7 @@ are present, and calls `make test`.
 ```
 make              # draw, sign off, then signoff/pending
 make test         # pytest, then the same
-make layout       # draw both blocks into build/layout
+make layout       # draw the three blocks into build/layout
 make pictures     # the layout PNGs under doc/
 make model        # compile the Verilog-A model into build/model
 make crossings    # every bench at the crossings, into runs/crossings.txt
@@ -211,6 +208,7 @@ commit, and draws its picture under doc/ from that record.
 | `make standby-temp` | runs/standby_temp.txt, standby current from -40 to 85 C | under 1 min |
 | `make waveforms` | runs/waveforms.txt, the 1 A pulse, power-on and glitch at tt | under 1 min |
 | `make kit-comparison` | runs/kit_clamp_comparison.txt, the kit's sky130_fd_io__top_lvclamp on the same benches | about 2 min |
+| `make pad-substrate` | runs/pad_substrate.txt, substrate current of the up diode's PNP under the pad zap | under 1 min |
 | `make rail` | runs/rail_of_twenty.txt, twenty models on a bus, and three extracted clamps | about 1 min |
 
 While designing, one bench runs at one corner with
@@ -226,24 +224,31 @@ $PDK_ROOT, and Python 3 with numpy, matplotlib, pytest and the klayout
 module (requirements.txt). The pictures are
 drawn by the Python in $PYTHON_EXE (/opt/eda/bin/python3 by default).
 
-The planted faults are patches to the detector's layout script, each
-applied by signoff to a copy of the project and redrawn there. The
-dropped diode is planted twice, once for the transistors' row and once for
-the model, whose fitted holding voltage falls from 2.704 V to 2.029 V.
+The planted faults are patches to the layout scripts, each applied by
+signoff to a copy of the project and redrawn there. The string tap is
+planted twice, once for the transistors' row and once for the model, whose
+fitted holding voltage falls from 2.765 V to 1.41 V. One NPN left out of a
+stage is no longer a fault that the holding row can see, because the other
+NPN of the stage carries the string (failure note 1.20).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| rn_tenfold | Rn drawn 36.2 um long instead of 2.75 um | poweron_current, 27.0 mA at ff_hot_phi |
-| diode_dropped | one NPN left out of the string | holding_voltage, 2.083 V at ff_hot |
-| diode_dropped_model | the same slip | model_holding_voltage, the model's Vh 2.029 V at ff_hot |
+| rn_tenfold | Rn drawn 33.5 um long instead of 2.46 um, about ten times its resistance | poweron_current, 1780 uA at ff_hot_phi |
+| string_tap | node B's trunk tapped at the first stage's output | holding_voltage, 1.59 V at ff_hot |
+| string_tap_model | the same slip | model_holding_voltage, the model's Vh 1.41 V at ff_hot |
 | mn_gate_open | the via from Mn's gate bars to B left out | lvs of abeclamp_detector |
+| pad_tap_via_spacing | Msw's VDD tap via drawn 0.06 um from the gate lead on A | drc of abeclamp_pad |
+
+The pad cell's fault is a spacing slip judged by drc, because its lvs is
+open for the read-back fault above, and an open diode contact makes the
+cell's own extraction report an error rather than a failed check.
 
 ## 4 Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | the seven subcircuits |
-| layout/ | Magic scripts of the detector and the BigFET, and the PNG renderer |
+| layout/ | Magic scripts of the detector, the BigFET and the pad cell, and the PNG renderer |
 | models/ | the Verilog-A model and model_check, the command testbench that fits it |
 | benches/ | ngspice testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins |
 | measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, and readers of the records (numpy) |
