@@ -23,19 +23,8 @@ from measure.simlines import parse_line  # noqa: E402
 
 KIT_CELL = "sky130_fd_io__top_lvclamp"
 KIT_GDS = "sky130A/libs.ref/sky130_fd_io/gds/sky130_fd_io.gds"
-DRAWN = ("abeclamp_detector", "abeclamp_bigfet")
+DRAWN = ("abeclamp_detector", "abeclamp_bigfet", "abeclamp_pad")
 PROJECT_CELLS = ("abeclamp_detector", "abeclamp_bigfet", "abeclamp_pad")
-
-# Pad cell footprint, not drawn
-# Each part is taken as its devices' stripes plus a guard ring and well
-# spacing, in um. The figure is an estimate and is printed as one.
-PAD_PARTS = (
-    ("primary up diode, four 1 x 50 um stripes in n-well", 14.0, 56.0),
-    ("primary down diode, eight 1 x 50 um stripes", 22.0, 56.0),
-    ("secondary up diode, eight 0.29 x 40 um stripes in n-well", 14.0, 46.0),
-    ("secondary down diode, 4.5 um square", 10.0, 10.0),
-    ("secondary resistor and Msw", 8.0, 26.0),
-)
 
 # TLP amplitude tolerance of the two-pass benches
 TLP_CURRENT_A = 1.0
@@ -293,10 +282,6 @@ def format_table(entries):
 # Area and views
 # ------------------------------------------------------------------------------
 
-def pad_estimate():
-    return sum(width * height for _, width, height in PAD_PARTS)
-
-
 def block_areas(layout_dir, kit_gds):
     """Return (name, width, height, area, source) of every block compared."""
     from layout.render import area_of
@@ -306,8 +291,6 @@ def block_areas(layout_dir, kit_gds):
         gds = Path(layout_dir) / f"{cell}.gds"
         width, height = area_of(str(ROOT / gds), cell)
         blocks.append((cell, width, height, width * height, f"drawn, {gds}"))
-    blocks.append(("abeclamp_pad", None, None, pad_estimate(),
-                   "estimate, not drawn"))
     width, height = area_of(str(kit_gds), KIT_CELL)
     blocks.append((KIT_CELL, width, height, width * height,
                    f"kit GDS, {KIT_GDS}"))
@@ -323,7 +306,7 @@ def format_areas(blocks):
         lines.append((name, size, f"{area:.0f}", source))
     total = sum(block[3] for block in ours)
     lines.append(("abeclamp, all blocks", "-", f"{total:.0f}",
-                  "sum, pad cell estimated"))
+                  "sum of the drawn blocks"))
     for name, width, height, area, source in others:
         lines.append((name, f"{width:.2f} x {height:.2f}", f"{area:.0f}", source))
     return aligned(lines)
@@ -418,9 +401,8 @@ def plot(entries, corners, blocks, caption, path):
     bottom = 0.0
     for name, label, shade in (("abeclamp_detector", "detector", "#1f5fa8"),
                                ("abeclamp_bigfet", "BigFET", "#5b8fd0"),
-                               ("abeclamp_pad", "pad cell, estimate", "#a9c4e8")):
+                               ("abeclamp_pad", "pad cell", "#a9c4e8")):
         axis.bar(0, areas[name], 0.6, bottom=bottom, color=shade, label=label,
-                 hatch="//" if name == "abeclamp_pad" else None,
                  edgecolor="white")
         bottom += areas[name]
     axis.bar(1, areas[KIT_CELL], 0.6, color=COLOURS["kit"])
@@ -494,12 +476,8 @@ def format_record(header, views, entries, blocks, failures):
         "row holds the figure at that corner."), "", format_table(entries)]
 
     text += ["", "2 Area", "", paragraph(
-        "Drawn areas are bounding boxes. The pad cell is not drawn, and its "
-        "estimate is the sum of these parts with their rings and well "
-        "spacing:"), ""]
-    text += [f"  {part}, {width:g} x {height:g} um"
-             for part, width, height in PAD_PARTS]
-    text += ["", format_areas(blocks)]
+        "Areas are the bounding boxes of the drawn cells."), "",
+        format_areas(blocks)]
 
     text += ["", "3 Rows", ""] + summary(entries)
     return "\n".join(text) + "\n"

@@ -222,15 +222,10 @@ def test_kit_cell_kept():
         comparison.kit_kept(".subckt sky130_fd_io__top_lvclamp_other a b c\n")
 
 
-def test_pad_estimate():
-    assert comparison.pad_estimate() == pytest.approx(
-        14 * 56 + 22 * 56 + 14 * 46 + 10 * 10 + 8 * 26)
-
-
 def test_area_total():
     blocks = [("abeclamp_detector", 10.0, 5.0, 50.0, "drawn"),
               ("abeclamp_bigfet", 4.0, 5.0, 20.0, "drawn"),
-              ("abeclamp_pad", None, None, 7.0, "estimate"),
+              ("abeclamp_pad", 7.0, 1.0, 7.0, "drawn"),
               (comparison.KIT_CELL, 3.0, 30.0, 90.0, "kit")]
     text = comparison.format_areas(blocks)
     total = next(line for line in text.splitlines()
@@ -249,7 +244,7 @@ def test_failed_record_has_no_table():
 def test_plot_written(tmp_path):
     blocks = [("abeclamp_detector", 10.0, 5.0, 50.0, "drawn"),
               ("abeclamp_bigfet", 4.0, 5.0, 20.0, "drawn"),
-              ("abeclamp_pad", None, None, 7.0, "estimate"),
+              ("abeclamp_pad", 7.0, 1.0, 7.0, "drawn"),
               (comparison.KIT_CELL, 3.0, 30.0, 90.0, "kit")]
     path = tmp_path / "plot.png"
     comparison.plot(table(), CORNERS, blocks, "caption", path)
