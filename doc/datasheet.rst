@@ -327,13 +327,13 @@ date, commit and view, and so does each picture's caption.
 6.1 TLP current against voltage
 -------------------------------
 
-The picture below is from ``make tlp-iv`` (runs/tlp_iv.txt, commit 824e4b7),
-with the detector and the BigFET extracted. Each point is a 100 ns pulse
-from 50 Ohm into VDD with a 1 pF domain, its current and rail the means from
-30 to 90 ns. Up to 1 to 1.3 A, depending on the corner, the latch regulates
-node A, and the rail rises by only 0.09 to 0.14 V from 0.1 A to 1 A. Beyond
-that node A reaches VSS, the BigFET is fully driven, and the rail climbs
-with a slope of 1.6 to 1.9 Ohm.
+The picture below is from ``make tlp-iv`` (runs/tlp_iv.txt, commit
+4ceba71), with the detector, the BigFET and the pad cell extracted. Each
+point is a 100 ns pulse from 50 Ohm into VDD with a 1 pF domain, its
+current and rail the means from 30 to 90 ns. Up to 1.3 to 1.5 A, depending
+on the corner, the latch regulates node A, and the rail rises by 0.19 to
+0.25 V from 0.1 A to 1 A. Beyond that node A reaches VSS, the BigFET is
+fully driven, and the rail climbs with a slope of about 1.7 Ohm.
 
 .. image:: tlp_iv.png
 
@@ -343,27 +343,27 @@ The table below gives the rail at 1 A and 2 A and its peak in the first
 ==========  ==========  ===========  ==========  ===========
 Corner      1 A, mean   1 A, peak    2 A, mean   2 A, peak
 ==========  ==========  ===========  ==========  ===========
-tt          3.141 V     3.960 V      4.108 V     5.018 V
-ss_hot      2.880 V     3.928 V      4.458 V     5.372 V
-ff_hot      2.826 V     3.719 V      4.142 V     4.963 V
+tt          3.304 V     4.011 V      3.975 V     5.140 V
+ss_hot      3.057 V     3.962 V      4.287 V     5.471 V
+ff_hot      3.011 V     3.805 V      3.990 V     5.151 V
 ==========  ==========  ===========  ==========  ===========
 
 The peak comes before the latch has pulled node A down, while the BigFET is
 driven only by the coupled part of the edge. It passes 5.0 V, the budget
 for the thin oxide of the BigFET, Mn and the protected domain, from 1.8 A
-at ss_hot (4.99 V) and at 2 A at tt. The macro is rated for 1 A, where the
-peak is 4.19 V at worst (ss_cold, section 5), and a 2 A pulse stresses the
-oxide for the first few nanoseconds (failure note 1.15).
+at ss_hot (5.08 V) and from 2 A at tt and ff_hot. The macro is rated for
+1 A, where the peak is 4.19 V at worst with 2 ns edges (ss_cold) and
+4.59 V with 0.2 ns edges (ff_hot, section 5).
 
 6.2 The 1 A pulse
 -----------------
 
 The picture below is from ``make waveforms`` (runs/waveforms.txt, commit
-824e4b7), at tt, with the detector and the BigFET extracted. The rail
-overshoots to 3.96 V while node A is coupled up and B rises, then settles at
-3.14 V within about 15 ns as Mn pulls A to 0.61 V. The shaded band is the
-30 to 90 ns window of the rows. At the end of the pulse the falling rail couples A below VSS, and
-A recovers through Rn.
+4ceba71), at tt, with the detector, the BigFET and the pad cell extracted.
+The rail overshoots to 4.01 V while node A is coupled up and B rises, then
+settles at 3.30 V as Mn and the fast path pull A to 0.87 V. The shaded band
+is the 30 to 90 ns window of the rows. At the end of the pulse the falling
+rail couples A below VSS, and A recovers through Rn.
 
 .. image:: pulse_1a.png
 
@@ -371,13 +371,12 @@ A recovers through Rn.
 ---------------------------
 
 The picture below is from the same run. The 2 ns power-on edge to 1.98 V
-couples the BigFET on for a few nanoseconds (26 mA peak), but the rail never
-passes the holding voltage, so the latch never sets and the current falls
-below 100 uA (dotted) about 30 ns after the edge. The 3.0 V glitch lifts the
-rail above the holding voltage, so the clamp latches, holds the rail at
-3.1 V and draws about 0.5 A, and releases when the glitch ends. Its current
-falls below 10 uA (dotted) about 120 ns after the glitch ends, as node A
-recovers through Rn.
+couples the BigFET on for a few nanoseconds (37 mA peak, 0.17 nC in the
+first 100 ns), but the rail never passes the holding voltage, so the latch
+never sets, and the current is 11 uA 100 ns after the edge. The 3.0 V
+glitch lifts the rail above the holding voltage, so the clamp latches and
+draws about 0.4 A from the 4.7 Ohm supply, and releases when the glitch
+ends. Its current is under 2 uA 300 ns after the glitch ends.
 
 .. image:: poweron_glitch.png
 
@@ -385,10 +384,10 @@ recovers through Rn.
 ---------------------------------------
 
 The picture below is from ``make standby-temp`` (runs/standby_temp.txt,
-commit 824e4b7). The figure is that of the standby row: the mean supply
+commit 4ceba71). The figure is that of the standby row: the mean supply
 current over the last 1 us of a 10 us ramp to the supply and a 10 us hold,
-with PAD at VSS. It is given with the BigFET extracted and on its
-schematic.
+with PAD at VSS. It is given with the blocks extracted and on their
+schematics.
 
 .. image:: standby_temp.png
 
@@ -396,30 +395,31 @@ schematic.
 Temperature     tt 1.8 V,          ff 1.98 V,         tt 1.8 V / ff 1.98 V,
                 extracted          extracted          schematic
 ==============  =================  =================  ====================
--40 C           1.89 nA            2.17 nA            0.072 / 0.17 nA
-27 C            1.92 nA            2.23 nA            0.097 / 0.23 nA
-85 C            4.07 nA            5.72 nA            2.22 / 3.64 nA
+-40 C           1.88 nA            2.21 nA            0.046 / 0.17 nA
+27 C            1.96 nA            2.25 nA            0.096 / 0.22 nA
+85 C            4.24 nA            5.88 nA            2.28 / 3.76 nA
 ==============  =================  =================  ====================
 
 Of the extracted figures, 1.80 nA at 1.8 V and 1.98 nA at 1.98 V are
 ngspice's minimum conductance of 1e-12 S across the drain junction of each of
 the 1000 merged BigFET fingers, which is not a device leak. The schematic
 simulates the BigFET as ten rows and carries a hundredth of it. Without it
-the macro draws well under 1 nA up to 40 C and about 2 to 4 nA at 85 C.
+the macro draws well under 1 nA up to 40 C and about 2.4 to 3.9 nA at 85 C.
 
 6.5 Domain capacitance
 ----------------------
 
 The picture below is from ``make cdomain-sweep`` (runs/cdomain_sweep.txt,
-commit 824e4b7), with the detector and the BigFET extracted. The domain
-capacitance on VDD runs from 1 pF to 10 nF. Behind 50 Ohm a domain above
-about 2 nF reaches the holding voltage only after the 10 ns at which the
-rows' fixed windows begin, so here every window starts a fixed time after
-the rail first reaches 90 % of the corner's holding voltage on 1 pF: the
-on-ratio window 10 ns after it and lasting 85 ns, and the ripple and rail
-windows 30 ns after it and lasting 60 ns. The pulses are 200 ns long, so
-each window ends inside the pulse. The rows of the specification hold only
-at 1 pF and 1 nF, with their own fixed windows (crosses).
+commit 1c3791e), with the detector, the BigFET and the pad cell extracted.
+The domain capacitance on VDD runs from 1 pF to 10 nF. Behind 50 Ohm a
+domain above about 2 nF reaches the holding voltage only after the 10 ns at
+which the locked rows' fixed windows begin, so here every window starts a
+fixed time after the rail first reaches 90 % of the corner's holding
+voltage on 1 pF: the on-ratio window 10 ns after it and lasting 85 ns, and
+the ripple and rail windows 30 ns after it and lasting 60 ns. The pulses
+are 200 ns long, so each window ends inside the pulse. The specification's
+rows hold at 1 pF and 1 nF with their own fixed windows (crosses), and the
+project's own rows hold the 10 nF point of this sweep.
 
 .. image:: cdomain_sweep.png
 
@@ -427,31 +427,32 @@ The table below lists the sweep's figures at the corner that binds each.
 
 ==========  ============  ===============  ================  ==================
 Domain      Rail at 1 A,  On ratio,        Ripple,           After the glitch,
-            ss_cold       ss_cold          ff_hot_phi        ff_hot_phi
+            ss_cold       ss_cold          ss_cold           ff_hot_phi
 ==========  ============  ===============  ================  ==================
-1 pF        3.494 V       1.000            0.00 %            0.71 uA
-100 pF      3.494 V       0.999            0.00 %            0.72 uA
-1 nF        3.494 V       0.915            2.00 %            0.80 uA
-2 nF        3.492 V       0.850            5.67 %            0.85 uA
-5 nF        3.484 V       0.751            17.2 %            2.4 uA
-10 nF       3.438 V       0.544            14.3 %            546 uA
+1 pF        3.626 V       0.998            0.58 %            1.39 uA
+100 pF      3.626 V       0.998            0.58 %            1.38 uA
+1 nF        3.627 V       0.933            1.18 %            1.34 uA
+2 nF        3.627 V       0.883            1.52 %            1.30 uA
+5 nF        3.625 V       0.789            2.79 %            0.68 uA
+10 nF       3.613 V       0.537            4.57 %            126 uA
 ==========  ============  ===============  ================  ==================
 
-The rail at 1 A does not depend on the domain. The clamp stays on through
-the pulse up to 10 nF, with a thin margin there (0.54 against 0.5). Above
-about 1.5 nF the holding loop rings, and the ringing grows with the domain:
-the ripple passes 5 % at 2 nF (6.3 % at tt, 5.7 % at ff_hot_phi) and
-reaches 14 to 17 % at 5 and 10 nF (failure note 1.16). The rail stays
-between the holding voltage and 4.0 V while it rings. The glitch current at 10 nF is the domain still discharging into the
-supply through 4.7 Ohm; the BigFET carries only 0.3 to 0.4 uA of it. On
-10 nF at tt, and on 5 and 10 nF at ss_cold, the glitch is filtered so much
-that the clamp does not fire at all.
+The rail at 1 A does not depend on the domain, and the holding loop
+settles within 5 % at every corner up to 10 nF, where it peaks at 4.6 %
+(ss_cold). Up to 5 nF the clamp takes the holding pulse over promptly (on
+ratio 0.79 or more). With 10 nF it takes over more slowly, 0.48 to 0.61,
+against the project's own 0.8 (failure note 1.21). The glitch current at
+10 nF is the domain still discharging into the supply through 4.7 Ohm, and
+the BigFET carries a fraction of a microampere of it. On large domains at
+tt and ss_cold the glitch is filtered so much that the clamp does not fire.
+The sweep runs at the sign-off corners. At -40 C with low passives, a
+crossing, a 10 nF domain fires the latch late (section 10.2).
 
 6.6 Rail of twenty clamps
 -------------------------
 
 The picture below is from ``make rail`` (runs/rail_of_twenty.txt, commit
-824e4b7). It is the behavioural model of section 7, fitted afresh at tt and
+C_RAIL). It is the behavioural model of section 7, fitted afresh at tt and
 ss_hot to the extracted detector and BigFET, with twenty clamps at a 200 um
 pitch on a VDD bus of metal 5 over a VSS bus of metal 4, both 20 um wide.
 Each segment is 10 squares, 0.29 Ohm (VDD) and 0.47 Ohm (VSS) at tt, with
@@ -615,13 +616,13 @@ coupling and holding line are fitted with the path in place.
 
 The kit's RC-triggered clamp sky130_fd_io__top_lvclamp was run on the same
 stimuli by ``make kit-comparison`` (runs/kit_clamp_comparison.txt, commit
-824e4b7) at the five corners. It is instantiated from the kit's own netlist
+4ceba71) at the five corners. It is instantiated from the kit's own netlist
 and simulated on the same models. That netlist carries no wiring resistance
-and no junction areas. abeclamp runs with its detector and BigFET extracted
-and its pad cell on its schematic, and the kit clamp alone. Its port
-ogc_lvc connects to no device and is tied to VDD, as the kit's Verilog
-view ties it. The table below gives the range of each figure over the five
-corners.
+and no junction areas. abeclamp runs with its detector, BigFET and pad cell
+extracted, and the kit clamp alone. Its port ogc_lvc connects to no device
+and is tied to VDD, as the kit's Verilog view ties it. The table below
+gives the range of each figure over the five corners. The power-on charges
+are printed by the same power-on testbenches of that run.
 
 .. list-table::
    :header-rows: 1
@@ -632,51 +633,55 @@ corners.
      - kit clamp
      - Limit
    * - Standby current, tt, 1.8 V
-     - 1.92 nA
+     - 1.96 nA
      - 1.59 nA
      - 200 nA, both met
    * - Standby current, ff, 1.98 V, 85 C
-     - 5.72 nA
+     - 5.88 nA
      - 280 nA
      - 5 uA, both met
    * - Supply current from 100 ns after a 2 ns power-on
-     - 11 to 26 uA
+     - 8.0 to 20.2 uA
      - 386 to 431 mA
      - 100 uA, kit missed at every corner
    * - Clamp peak during the power-on edge
-     - 13 to 59 mA
+     - 21 to 75 mA
      - 386 to 431 mA
      -
+   * - Supply charge, first 100 ns of the power-on edge
+     - 0.085 to 0.63 nC
+     - 38.0 to 42.4 nC
+     -
    * - Supply current from 300 ns after the glitch, 1 pF and 1 nF
-     - 0.09 to 0.80 uA
+     - 0.62 to 1.83 uA
      - 0.06 to 0.20 uA
      - 10 uA, both met
    * - Rail at 1 A, mean of 30 to 90 ns
-     - 2.81 to 3.49 V
+     - 2.96 to 3.63 V
      - 2.31 to 2.62 V
      - 4.0 V, both met
    * - Rail peak, 0 to 10 ns of the 1 A pulse
-     - 3.72 to 4.19 V
+     - 3.77 to 4.19 V
      - 2.33 to 2.65 V
      -
    * - Area
-     - 15575 um2, pad cell estimated
+     - 22267 um2, three drawn blocks
      - 8498 um2
      -
 
 .. image:: kit_clamp_comparison.png
 
 The kit's clamp is triggered by its RC timer on any fast edge, so a 2 ns
-power-on edge turns it on for about a microsecond: the rail sits at 1.56 V
-while it draws about 0.4 A, and its current is still above 100 uA 1.5 us
-after the edge. abeclamp draws a few tens of mA for a few nanoseconds and
-never latches, because the rail stays below its holding voltage. The kit's
-clamp holds the rail 0.3 to 1.2 V lower at 1 A, part of which is the
-0.31 Ohm of BigFET contacts and straps that abeclamp carries and the kit's
-netlist leaves out, and it overshoots far less in the first 10 ns. It also
-leaks about 50 times more at ff, 85 C, though both are far inside the
-limit. Its area is about half of abeclamp's, whose detector alone takes
-5672 um2.
+power-on edge turns it on for about a microsecond: it draws about 0.4 A,
+about 40 nC in the first 100 ns, and its current is still above 100 uA
+1.5 us after the edge. abeclamp draws a few tens of mA for a few
+nanoseconds, under 0.7 nC, and never latches, because the rail stays below
+its holding voltage. The kit's clamp holds the rail 0.3 to 1.3 V lower at
+1 A, part of which is the 0.19 Ohm of BigFET contacts and straps that
+abeclamp carries and the kit's netlist leaves out, and it overshoots far
+less in the first 10 ns. It also leaks about 50 times more at ff, 85 C,
+though both are far inside the limit. Its area is about two fifths of
+abeclamp's.
 
 9 Layout
 ========
@@ -721,14 +726,14 @@ and Msw sit beside GATE, and the ports are labelled on metal 3.
 ---------------------------
 
 A clamp conducts a zap at its own pads. Because a latched clamp holds the
-rail on a line of about 0.1 Ohm, flatter than a few hundred milliohms of
+rail on a line of 0.16 to 0.29 Ohm, flatter than a few hundred milliohms of
 bus, the clamp at the zapped pad takes about 80 to 90 % of the current and
 the others on the bus hold the rail near the holding voltage (section 6.6).
 Place one clamp beside each supply pad of the domain, with its VDD and VSS
 straps taken straight to the pad's bus. The bus between pad and clamp adds
 its resistance times the full pulse current to the rail that the pad sees,
 0.25 V for 0.25 Ohm at 1 A. Every circuit of the domain sees at least the
-holding voltage during a zap (2.7 to 3.4 V over the corners), wherever it
+holding voltage during a zap (2.7 to 3.5 V over the corners), wherever it
 sits.
 
 10.2 Decoupling range
@@ -776,7 +781,7 @@ nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
 - A 2 A pulse peaks above 5.0 V for the first few nanoseconds, and one
   with 0.2 ns edges at up to 7.0 V (section 5).
 - The pad holds 5.3 V at worst at 1 A from PAD (ss, -40 C), against the
-  5.5 V rating of its down diode. On a positive pad zap about a fifth of
+  5.5 V rating of its down diode. On a positive pad zap 17 to 20 % of
   the current leaves the up diode as substrate current of its vertical
   PNP (section 10.5).
 
@@ -790,9 +795,9 @@ corners (pad_voltage, section 5). The down diode stands reverse-biased
 across that voltage, so the pad is held to its 5.5 V rating. The up diode
 is also the emitter of a vertical PNP whose collector is the substrate.
 ``make pad-substrate`` (runs/pad_substrate.txt) places kit pnp_05v5
-devices beside the up diode in proportion to its area and gives 201 to
-243 mA of substrate current at 1 A, 20 to 24 % of the pad current. That
-record was made with the previous four-stripe up diode (commit 612e7a3).
+devices beside the up diode in proportion to its area and gives 165 to 199 mA
+of substrate current at 1 A, 17 to 20 % of the pad current (commit 4ceba71, with
+the six-stripe up diode).
 The p+ ring on VSS round the up diode collects these holes, and the
 n-well ring on VDD round the down diode collects the electrons of a
 negative zap. Neither ring is simulated: ngspice's diode models show

@@ -310,3 +310,47 @@ reached 0.77 only with the phase margin down to 45 deg and the 1 pF holding
 pulse near its 5 % limit (runs/heavy_domain_on_attempt3.txt). The row stays
 on signoff/pending with its best figure.
 
+
+1.22 Stacked MIMs short node A
+------------------------------
+
+Stacking Cf (cap_mim_m3_2) over Ct (cap_mim_m3_1) puts Cf's bottom plate on
+the metal 4 that also carries the kit generator's contact strip of Ct's
+bottom plate, which would short node A to VSS, and the generator draws that
+strip in every case. Magic's full rules also flag a second MIM plate that
+covers only part of the first one's top-plate contacts. Ct is drawn with
+its strip moved 0.8 um further out, Cf's metal 4 keeps 1.2 um clear of it,
+and Cf's plate covers all of Ct's contacts.
+
+1.23 Pad cell read back from GDS
+--------------------------------
+
+Read back from the GDS, which is how signoff's lvs extracts a drawn cell,
+Magic leaves the cathodes of the nine native-threshold diodes of the pad
+cell on nets of their own (14 nets against 5). The metal is complete in the
+GDS, as a KLayout check of the shapes showed, and Magic's extraction of the
+same cell from its own database connects every cathode. A comb-shaped down
+diode of the same area came out open as well. The script's own extraction,
+which gives every diode rs_int=0 and scales the diode area and perimeter
+that ext2spice writes in the wrong units for ngspice, is what signoff
+simulates, and pex matches it to the schematic. lvs stays open on
+signoff/pending. An open anode contact planted in the cell made pex and the
+pad rows report an error rather than a failure, so the cell's planted fault
+is a via spacing slip judged by drc.
+
+1.24 Pad zap too slow without rs_int
+------------------------------------
+
+Extracted without rs_int=0, the pad cell's diodes made pad_zap run for more
+than 23 CPU minutes at every corner, for the cause of note 1.1. The script
+writes rs_int=0 on every extracted diode, as the schematic does.
+
+1.25 Pad voltage over 5.5 V with the damped detector
+----------------------------------------------------
+
+With four up-diode stripes (0.81 Ohm of anode and cathode contacts at the
+kit's high figures) the pad reached 5.45 V at ss_cold, and 5.58 V once the
+damped detector raised the rail at 1 A by 0.13 V, against the down diode's
+5.5 V rating (pad_voltage). Six stripes bring the contacts to 0.54 Ohm and
+the pad to 5.30 V (extracted, in the run named in the README's results
+table).
