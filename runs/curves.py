@@ -15,7 +15,7 @@ SCRATCH = "build/curves"
 WATCHED = ("circuits", "benches", "layout", "signoff", "measure",
            "runs/*.py", "Makefile")
 
-EXTRACTED = "detector and BigFET extracted, pad cell on its schematic"
+EXTRACTED = "detector, BigFET and pad cell extracted"
 SCHEMATIC = "every block on its schematic (BigFET as ten rows)"
 
 # Rows of the scratch configuration

@@ -488,7 +488,7 @@ def check(record, cards, resistance):
     if transistors is None or model is None:
         return
 
-    record.line("Transistors: detector and BigFET extracted, pad cell on its schematic.")
+    record.line("Transistors: detector, BigFET and pad cell extracted.")
     record.line("Model: abeclamp_va with the parameters fitted at " + CHECK_CORNER + ".")
     record.blank()
     rows = []
