@@ -50,7 +50,7 @@ for view in schematic extracted; do
         title="every block on its schematic"
     else
         flag=""
-        title="detector and BigFET extracted, pad cell on its schematic"
+        title="detector, BigFET and pad cell extracted"
     fi
     command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
     {
