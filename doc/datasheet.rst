@@ -328,7 +328,7 @@ date, commit and view, and so does each picture's caption.
 -------------------------------
 
 The picture below is from ``make tlp-iv`` (runs/tlp_iv.txt, commit
-4ceba71), with the detector, the BigFET and the pad cell extracted. Each
+118c336), with the detector, the BigFET and the pad cell extracted. Each
 point is a 100 ns pulse from 50 Ohm into VDD with a 1 pF domain, its
 current and rail the means from 30 to 90 ns. Up to 1.3 to 1.5 A, depending
 on the corner, the latch regulates node A, and the rail rises by 0.19 to
@@ -359,7 +359,7 @@ at ss_hot (5.08 V) and from 2 A at tt and ff_hot. The macro is rated for
 -----------------
 
 The picture below is from ``make waveforms`` (runs/waveforms.txt, commit
-4ceba71), at tt, with the detector, the BigFET and the pad cell extracted.
+ca189d6), at tt, with the detector, the BigFET and the pad cell extracted.
 The rail overshoots to 4.01 V while node A is coupled up and B rises, then
 settles at 3.30 V as Mn and the fast path pull A to 0.87 V. The shaded band
 is the 30 to 90 ns window of the rows. At the end of the pulse the falling
@@ -384,7 +384,7 @@ ends. Its current is under 2 uA 300 ns after the glitch ends.
 ---------------------------------------
 
 The picture below is from ``make standby-temp`` (runs/standby_temp.txt,
-commit 4ceba71). The figure is that of the standby row: the mean supply
+commit 118c336). The figure is that of the standby row: the mean supply
 current over the last 1 us of a 10 us ramp to the supply and a 10 us hold,
 with PAD at VSS. It is given with the blocks extracted and on their
 schematics.
@@ -410,7 +410,7 @@ the macro draws well under 1 nA up to 40 C and about 2.4 to 3.9 nA at 85 C.
 ----------------------
 
 The picture below is from ``make cdomain-sweep`` (runs/cdomain_sweep.txt,
-commit 1c3791e), with the detector, the BigFET and the pad cell extracted.
+commit 118c336), with the detector, the BigFET and the pad cell extracted.
 The domain capacitance on VDD runs from 1 pF to 10 nF. Behind 50 Ohm a
 domain above about 2 nF reaches the holding voltage only after the 10 ns at
 which the locked rows' fixed windows begin, so here every window starts a
@@ -452,7 +452,7 @@ crossing, a 10 nF domain fires the latch late (section 10.2).
 -------------------------
 
 The picture below is from ``make rail`` (runs/rail_of_twenty.txt, commit
-C_RAIL). It is the behavioural model of section 7, fitted afresh at tt and
+118c336). It is the behavioural model of section 7, fitted afresh at tt and
 ss_hot to the extracted detector and BigFET, with twenty clamps at a 200 um
 pitch on a VDD bus of metal 5 over a VSS bus of metal 4, both 20 um wide.
 Each segment is 10 squares, 0.29 Ohm (VDD) and 0.47 Ohm (VSS) at tt, with
@@ -470,22 +470,24 @@ and at the far end (clamp 20).
 Case                       Zapped      Rail at the pad,  Far end,
                            share       peak / mean       peak / mean
 =========================  ==========  ================  ================
-1 A TLP, end, tt           88.5 %      3.297 / 3.134 V   3.020 / 3.011 V
-1 A TLP, middle, tt        79.5 %      3.297 / 3.124 V   3.025 / 3.016 V
-1 A TLP, end, ss_hot       89.0 %      3.012 / 2.864 V   2.710 / 2.702 V
-1 A TLP, middle, ss_hot    79.1 %      3.037 / 2.850 V   2.715 / 2.707 V
-2 kV HBM, end, tt          86.6 %      3.165 V peak      3.024 V peak
-2 kV HBM, middle, tt       76.4 %      3.177 V peak      3.024 V peak
-2 kV HBM, end, ss_hot      87.6 %      2.911 V peak      2.716 V peak
-2 kV HBM, middle, ss_hot   77.1 %      2.883 V peak      2.716 V peak
+1 A TLP, end, tt           80.4 %      3.402 / 3.271 V   3.072 / 3.065 V
+1 A TLP, middle, tt        67.3 %      3.419 / 3.241 V   3.080 / 3.070 V
+1 A TLP, end, ss_hot       81.8 %      3.145 / 3.023 V   2.763 / 2.756 V
+1 A TLP, middle, ss_hot    69.4 %      3.150 / 2.985 V   2.770 / 2.762 V
+2 kV HBM, end, tt          79.1 %      3.316 V peak      3.074 V peak
+2 kV HBM, middle, tt       65.3 %      3.295 V peak      3.079 V peak
+2 kV HBM, end, ss_hot      80.9 %      3.087 V peak      2.766 V peak
+2 kV HBM, middle, ss_hot   67.8 %      3.034 V peak      2.769 V peak
 =========================  ==========  ================  ================
 
-Because a latched clamp holds the rail on a line of about 0.1 Ohm, several
-times flatter than one bus segment, the clamp at the zap carries most of the
-current and every other clamp latches and holds its part of the rail near the
-holding voltage. The far end sees the holding voltage, not the zapped pad's
-rail. The shares of the second and third clamp add about 10 % (end) and
-20 % (middle, both sides).
+Because a latched clamp holds the rail on a line of 0.16 to 0.29 Ohm,
+flatter than one bus segment, the clamp at the zap carries most of the
+current and every other clamp latches and holds its part of the rail near
+the holding voltage. The far end sees the holding voltage, not the zapped
+pad's rail. The shares of the second and third clamp add about 19 % (end)
+and 31 % (middle, both sides). The holding line is steeper than before the
+fast path was added, so the neighbours take a larger share than the 10 and
+20 % of the earlier design.
 
 The same bus with three clamps and the 1 A TLP at one end, at tt, was run
 once on the extracted transistors and on the model. The table below gives
@@ -494,13 +496,13 @@ both, from the same record.
 ==========================  ============  =========  ===========
 Figure                      Transistors   Model      Difference
 ==========================  ============  =========  ===========
-Share of clamp 1            88.57 %       88.56 %    -0.01 point
-Share of clamp 2            8.91 %        9.86 %     +0.96 point
-Share of clamp 3            2.53 %        1.58 %     -0.95 point
-Rail at the pad, mean       3.130 V       3.135 V    +0.14 %
-Rail at the pad, peak       3.573 V       3.416 V    -4.4 %
-Far end, mean               3.025 V       3.037 V    +0.38 %
-Far end, peak               3.028 V       3.246 V    +7.2 %
+Share of clamp 1            80.73 %       80.42 %    -0.32 point
+Share of clamp 2            14.88 %       15.86 %    +0.99 point
+Share of clamp 3            4.39 %        3.72 %     -0.67 point
+Rail at the pad, mean       3.271 V       3.272 V    +0.02 %
+Rail at the pad, peak       3.429 V       3.550 V    +3.5 %
+Far end, mean               3.093 V       3.096 V    +0.11 %
+Far end, peak               3.109 V       3.373 V    +8.5 %
 ==========================  ============  =========  ===========
 
 The HBM cases were not run on transistors.
@@ -596,8 +598,8 @@ The model covers positive stress from VDD to VSS. It has no reverse diode
 no pad cell, and no temperature input, since a corner enters only through
 its fit. V_trig and t_latch are not fitted, so the first nanoseconds of a
 pulse are not held to the transistors. In the rail check of section 6.6 the
-model's peak at the zapped clamp is 4 % low and at the far end 7 % high,
-while the mean rails agree within 0.4 %. The model does not show the few
+model's peak at the zapped clamp is 3.5 % high and at the far end 8.5 %
+high, while the mean rails agree within 0.2 %. The model does not show the few
 nanoseconds of coupled current on a power-on edge (37 mA peak at tt), nor
 the dip of the rail when node A is coupled below VSS by a fast falling edge.
 The smooth edges of the latch let a latched model clamp carry up to about
@@ -727,7 +729,7 @@ and Msw sit beside GATE, and the ports are labelled on metal 3.
 
 A clamp conducts a zap at its own pads. Because a latched clamp holds the
 rail on a line of 0.16 to 0.29 Ohm, flatter than a few hundred milliohms of
-bus, the clamp at the zapped pad takes about 80 to 90 % of the current and
+bus, the clamp at the zapped pad takes about 65 to 80 % of the current and
 the others on the bus hold the rail near the holding voltage (section 6.6).
 Place one clamp beside each supply pad of the domain, with its VDD and VSS
 straps taken straight to the pad's bus. The bus between pad and clamp adds

@@ -78,8 +78,8 @@ coverage.
      - Medium
      - The BigFET's layout script computes each side's contacts, vias and
        straps from its own geometry, and the top level carries its figures
-       at the kit's high resistance (0.156 and 0.152 Ohm). They exceed the
-       0.15 Ohm budget (finding 20).
+       at the kit's high resistance (0.0979 and 0.0912 Ohm since the
+       strips carry two licon columns, finding 20).
      - Every TLP row, with the printed figures in the top level.
    * - 6
      - A missing via in a multi-via strap still passes LVS.

@@ -125,7 +125,7 @@ The crossings of the specification's ranges (slow and cold with passives
 low, fast and hot at 1.62 V and with passives high, sf and fs at both
 temperatures) are run by `make crossings` on the schematic and on the
 extracted core, outside CI. runs/crossings.txt holds the record, made at
-commit 3453fad. Every row of the specification is met there on both views,
+commit ca189d6, whose design is that of 3453fad. Every row of the specification is met there on both views,
 the 2 A stretch row included (4.34 V at worst, sf, 85 C). The project's
 10 nF rows miss at ss_cold_plo and fs_cold, and the loop-gain testbench
 finds no latched operating point at fs_cold; both are listed on
