@@ -32,7 +32,7 @@ $(PACKAGES): requirements.txt
 # Each script writes its GDS, and anything else it makes, under build/layout.
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/kit_resistance.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
