@@ -18,8 +18,8 @@ xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 
 * Vertical PNP of the up diode
 * The p+ anode, its n-well and the substrate under it form a PNP that the
-* diode model leaves out. Seventeen 3.4 x 3.4 um kit devices (196.5 um2)
-* stand for the 200 um2 anode, emitter on PAD, base on the n-well (VDD) and
+* diode model leaves out. Twenty-six 3.4 x 3.4 um kit devices (300.6 um2)
+* stand for the 300 um2 anode, emitter on PAD, base on the n-well (VDD) and
 * collector on the substrate, which the p+ guard ring ties to VSS. The
 * collectors return through vsub, which only measures the current.
 xpnp1   sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -39,6 +39,15 @@ xpnp14  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp15  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp16  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
 xpnp17  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp18  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp19  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp20  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp21  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp22  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp23  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp24  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp25  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
+xpnp26  sub vdd pad  sky130_fd_pr__pnp_05v5_W3p40L3p40
 vsub   sub 0  0
 
 * TLP, 50 Ohm, 2 ns edges, 100 ns flat

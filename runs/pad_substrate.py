@@ -22,8 +22,8 @@ VIEW = "detector, BigFET and pad cell extracted, kit PNPs added in the bench"
 NOTES = [
     ["The figure comes from benches/pad_substrate.sp, the pad_zap bench (1 A",
      "TLP from PAD to VSS through 50 Ohm, 2 ns edges, 100 ns flat top, two",
-     "passes to set the current) with seventeen kit pnp_05v5_W3p40L3p40",
-     "devices (196.5 um2 of emitter for the up diode's 200 um2 anode) from",
+     "passes to set the current) with twenty-six kit pnp_05v5_W3p40L3p40",
+     "devices (300.6 um2 of emitter for the up diode's 300 um2 anode) from",
      "PAD to the substrate, base on VDD. substrate_ma is their mean collector",
      "current from 30 to 90 ns, which the p+ guard ring around the up diode",
      "must collect on VSS, and substrate_fraction its share of the pad",
