@@ -23,7 +23,6 @@ from measure.simlines import parse_line  # noqa: E402
 
 KIT_CELL = "sky130_fd_io__top_lvclamp"
 KIT_GDS = "sky130A/libs.ref/sky130_fd_io/gds/sky130_fd_io.gds"
-DRAWN = ("abeclamp_detector", "abeclamp_bigfet", "abeclamp_pad")
 PROJECT_CELLS = ("abeclamp_detector", "abeclamp_bigfet", "abeclamp_pad")
 
 # TLP amplitude tolerance of the two-pass benches
@@ -287,7 +286,7 @@ def block_areas(layout_dir, kit_gds):
     from layout.render import area_of
 
     blocks = []
-    for cell in DRAWN:
+    for cell in PROJECT_CELLS:
         gds = Path(layout_dir) / f"{cell}.gds"
         width, height = area_of(str(ROOT / gds), cell)
         blocks.append((cell, width, height, width * height, f"drawn, {gds}"))
