@@ -783,7 +783,7 @@ nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
 - A 2 A pulse peaks above 5.0 V for the first few nanoseconds, and one
   with 0.2 ns edges at up to 7.0 V (section 5).
 - The pad holds 5.3 V at worst at 1 A from PAD (ss, -40 C), against the
-  5.5 V rating of its down diode. On a positive pad zap 17 to 20 % of
+  5.5 V rating of its down diode. On a positive pad zap 23 to 27 % of
   the current leaves the up diode as substrate current of its vertical
   PNP (section 10.5).
 
@@ -797,9 +797,10 @@ corners (pad_voltage, section 5). The down diode stands reverse-biased
 across that voltage, so the pad is held to its 5.5 V rating. The up diode
 is also the emitter of a vertical PNP whose collector is the substrate.
 ``make pad-substrate`` (runs/pad_substrate.txt) places kit pnp_05v5
-devices beside the up diode in proportion to its area and gives 165 to 199 mA
-of substrate current at 1 A, 17 to 20 % of the pad current (commit 4ceba71, with
-the six-stripe up diode).
+devices beside the up diode in proportion to its area (26 of 3.4 x 3.4 um
+for its 300 um2) and gives 226 to 268 mA of substrate current at 1 A, 23 to
+27 % of the pad current (commit 474c7ae, extracted blocks, tt, ss_cold,
+ss_hot and ff_hot).
 The p+ ring on VSS round the up diode collects these holes, and the
 n-well ring on VDD round the down diode collects the electrons of a
 negative zap. Neither ring is simulated: ngspice's diode models show
