@@ -1,6 +1,6 @@
-* abeclamp glitch bench: 3.0 V, 50 ns glitch onto a 1.98 V supply
+* abeclamp glitch bench: 50 ns glitch onto the greatest supply
 * ==============================================================================
-* glitch.sp  Clamp firing and release on a supply glitch
+* glitch.sp  Clamp firing and release on a 1.8 V supply glitch
 * ==============================================================================
 
 .include ../circuits/abeclamp_detector.sp
@@ -8,32 +8,14 @@
 .include ../circuits/abeclamp_pad.sp
 .include ../circuits/abeclamp.sp
 
-.param cdomain = 1e-12
+* Levels of the 1.8 V domain
+.param vmax    = 1.98
+.param vglitch = 3.0
 
-* Macro and protected domain
+* Macro and input-device load
 xdut   vdd 0 pad gate  abeclamp
-cdom   vdd 0  {cdomain}
 xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rpad   pad 0  1k
 
-* Supply with glitch
-* 1.98 V through 4.7 Ohm, stepping to 4.98 V with 5 ns edges. The half
-* points sit at 202.5 and 252.5 ns, and the falling edge ends at 255 ns.
-vsup   sup 0  pwl(0 1.98 200n 1.98 205n 4.98 250n 4.98 255n 1.98)
-rsup   sup vdd  4.7
-
-.save i(vsup) @r.xdut.rstrap_vss[i] v(xdut.xdetector.b)
-
-.control
-tran 0.1n 2u
-let isup = abs(i(vsup))
-let iclamp = @r.xdut.rstrap_vss[i]
-meas tran current_max max isup from=555n to=2u
-meas tran clamp_max max iclamp from=200n to=300n
-let current_ua = 1e6 * current_max
-let clamp_peak_ma = 1e3 * clamp_max
-meas tran b_peak_v max v(xdut.xdetector.b) from=200n to=300n
-print current_ua clamp_peak_ma b_peak_v
-.endc
+.include common/glitch.sp
 
 .end

@@ -1,6 +1,6 @@
 * abeclamp tlp_1a bench: 1 A, 100 ns transmission-line pulse from VDD to VSS
 * ==============================================================================
-* tlp_1a.sp  1 A TLP into the rail, two-pass amplitude
+* tlp_1a.sp  1 A TLP into the 1.8 V rail, two-pass amplitude
 * ==============================================================================
 
 .include ../circuits/abeclamp_detector.sp
@@ -8,39 +8,13 @@
 .include ../circuits/abeclamp_pad.sp
 .include ../circuits/abeclamp.sp
 
-.param cdomain = 1e-12
-.param vtlp    = 53.5
+* Levels of the 1.8 V domain
+.param vrail = 3.5
 
-* Macro and protected domain
+* Macro and input-device load
 xdut   vdd 0 pad gate  abeclamp
-cdom   vdd 0  {cdomain}
 xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rpad   pad 0  1e9
 
-* TLP, 50 Ohm, 2 ns edges, 100 ns flat
-vtlp   src 0  pulse(0 {vtlp} 1n 2n 2n 100n 1)
-rtlp   src vdd  50
-
-.save v(vdd) v(xdut.a) v(xdut.xdetector.b) i(vtlp)
-
-.control
-* Pass one, then set the open-circuit voltage for 1.00 A
-tran 20p 140n
-meas tran rail_first avg v(vdd) from=30n to=90n
-let vnext = 50 * 1.0 + rail_first
-alterparam vtlp = $&vnext
-reset
-
-* Pass two
-tran 20p 140n
-meas tran rail_v avg v(vdd) from=30n to=90n
-meas tran itlp avg i(vtlp) from=30n to=90n
-meas tran rail_peak_v max v(vdd) from=0 to=10n
-meas tran gate_peak_v max v(xdut.a) from=0 to=10n
-meas tran b_peak_v max v(xdut.xdetector.b) from=0 to=10n
-meas tran gate_mean_v avg v(xdut.a) from=30n to=90n
-let current_a = -itlp
-print rail_v current_a rail_peak_v gate_peak_v b_peak_v gate_mean_v
-.endc
+.include common/tlp_1a.sp
 
 .end

@@ -1,6 +1,6 @@
 * abeclamp tlp_hold bench: holding voltage and latch under a 100 ns pulse
 * ==============================================================================
-* tlp_hold.sp  Holding voltage, on ratio and rail ripple
+* tlp_hold.sp  Holding voltage, on ratio and rail ripple, 1.8 V
 * ==============================================================================
 
 .include ../circuits/abeclamp_detector.sp
@@ -8,37 +8,13 @@
 .include ../circuits/abeclamp_pad.sp
 .include ../circuits/abeclamp.sp
 
-* Pulse amplitude
-* 10 V into the 1 pF domain. A 1 nF domain behind 50 Ohm rises with a 50 ns
-* time constant and would still be below the holding voltage at 10 ns, where
-* the on ratio starts, so it gets 40 V and passes the holding voltage by 5 ns.
-.param cdomain = 1e-12
-.param vhold   = {cdomain > 1e-10 ? 40 : 10}
+* Levels of the 1.8 V domain
+.param vhold1p = 10
 
-* Macro and protected domain
+* Macro and input-device load
 xdut   vdd 0 pad gate  abeclamp
-cdom   vdd 0  {cdomain}
 xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rpad   pad 0  1e9
 
-* TLP, 50 Ohm, 2 ns edges, 100 ns flat
-vtlp   src 0  pulse(0 {vhold} 1n 2n 2n 100n 1)
-rtlp   src vdd  50
-
-.save v(vdd) @r.xdut.rstrap_vss[i]
-
-.control
-tran 20p 120n
-let iclamp = @r.xdut.rstrap_vss[i]
-meas tran holding_v avg v(vdd) from=30n to=90n
-meas tran rail_max max v(vdd) from=30n to=90n
-meas tran rail_min min v(vdd) from=30n to=90n
-meas tran clamp_mean avg iclamp from=30n to=90n
-meas tran clamp_least min iclamp from=10n to=95n
-let on_ratio = clamp_least / clamp_mean
-let ripple_pct = 100 * (rail_max - rail_min) / holding_v
-let clamp_ma = 1000 * clamp_mean
-print holding_v on_ratio ripple_pct clamp_ma
-.endc
+.include common/tlp_hold.sp
 
 .end

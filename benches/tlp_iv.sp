@@ -1,6 +1,6 @@
 * abeclamp tlp_iv bench: one point of the TLP I-V curve, current set by itarget
 * ==============================================================================
-* tlp_iv.sp  TLP I-V point into the rail, two-pass amplitude
+* tlp_iv.sp  TLP I-V point into the 1.8 V rail, two-pass amplitude
 * ==============================================================================
 
 .include ../circuits/abeclamp_detector.sp
@@ -8,37 +8,13 @@
 .include ../circuits/abeclamp_pad.sp
 .include ../circuits/abeclamp.sp
 
-.param cdomain = 1e-12
-.param itarget = 1.0
-.param vrail   = 3.5
+* Levels of the 1.8 V domain
+.param vrail = 3.5
 
-* Macro and protected domain
+* Macro and input-device load
 xdut   vdd 0 pad gate  abeclamp
-cdom   vdd 0  {cdomain}
 xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-rpad   pad 0  1e9
 
-* TLP, 50 Ohm, 2 ns edges, 100 ns flat
-vtlp   src 0  pulse(0 {50 * itarget + vrail} 1n 2n 2n 100n 1)
-rtlp   src vdd  50
-
-.save v(vdd) v(src) i(vtlp)
-
-.control
-* Pass one, then the open-circuit voltage for the target current
-tran 20p 140n
-meas tran rail_first avg v(vdd) from=30n to=90n
-alterparam vrail = $&rail_first
-reset
-
-* Pass two
-tran 20p 140n
-meas tran rail_v avg v(vdd) from=30n to=90n
-meas tran itlp avg i(vtlp) from=30n to=90n
-meas tran rail_peak_v max v(vdd) from=0 to=10n
-meas tran source_v max v(src) from=0 to=140n
-let current_a = -itlp
-print rail_v current_a rail_peak_v source_v
-.endc
+.include common/tlp_iv.sp
 
 .end

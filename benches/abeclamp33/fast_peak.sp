@@ -1,0 +1,20 @@
+* abeclamp33 fast_peak bench: rail peak under a TLP with 0.2 ns edges
+* ==============================================================================
+* fast_peak.sp  Rail peak of a fast-edged TLP on the 3.3 V macro
+* ==============================================================================
+
+.include ../../circuits/abeclamp33_detector.sp
+.include ../../circuits/abeclamp33_bigfet.sp
+.include ../../circuits/abeclamp33_pad.sp
+.include ../../circuits/abeclamp33.sp
+
+* Levels of the 3.3 V domain
+.param vrail = 5.5
+
+* Macro and input-device load
+xdut   vdd 0 pad gate  abeclamp33
+xload  gate 0 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.include ../common/fast_peak.sp
+
+.end
