@@ -19,8 +19,11 @@ xmn  A  B  VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=0.5 nf=2
 +    ad=6.2 as=9.1 pd=21.24 ps=41.82
 
 * Rp, holds B at VSS
-* About 47 kOhm, so the string carries about 20 uA at the holding point.
-xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=47
+* About 150 kOhm, so the string carries about 7 uA at the holding point.
+* The low current density takes about 0.17 V off the holding voltage at
+* ff, 85 C against 47 kOhm, while the loop gain barely moves, because the
+* string's own small-signal resistance rises with Rp.
+xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=150
 
 * Fast path, Mi, Ri and Cf
 * Mi inverts B into F and Cf couples F into node A, the proportional share

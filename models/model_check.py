@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -21,8 +23,9 @@ OSDI = ROOT / "build" / "model" / "abeclamp.osdi"
 # The holding line is fitted below 1 A and the fully driven BigFET above it,
 # so the compared 1 A point is a prediction and not one of the fitted ones.
 LINE_CURRENTS = (0.1, 0.25, 0.5, 0.75)
-FULL_CURRENTS = (1.5, 2.0)
 STEP_VOLTS = 0.2
+STEP_BELOW_HOLD = 0.5
+FULL_CURRENTS = (1.5, 2.0)
 TRIGGER_VOLTS = 0.7
 LATCH_SECONDS = 1e-9
 
@@ -31,13 +34,29 @@ LATCH_SECONDS = 1e-9
 # Decks
 # ------------------------------------------------------------------------------
 
+# Variants
+# The levels above the listed cells are written into the run folder without
+# their .include lines, because $SIGNOFF_NETLIST already holds the children.
+VARIANTS = {
+    "abeclamp": {
+        "levels": ("abeclamp",),
+        "load":   "sky130_fd_pr__nfet_01v8",
+        "vrail":  3.5,
+    },
+    "abeclamp33": {
+        "levels": ("abeclamp33_detector", "abeclamp33"),
+        "load":   "sky130_fd_pr__nfet_g5v0d10v5",
+        "vrail":  5.5,
+    },
+}
+
 MACRO = """\
 .include {header}
 .include {netlist}
-.include {root}/circuits/abeclamp.sp
+{levels}
 
-xdut   vdd 0 pad gate  abeclamp
-xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdut   vdd 0 pad gate  {top}
+xload  gate 0 0 0  {load}  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 """
 
 STANDBY_DECK = """\
@@ -94,7 +113,7 @@ rtlp   src vdd  50
 .control
 {points}
 * 1 A, two passes as the tlp_1a testbench
-alterparam vtlp = 53.5
+alterparam vtlp = {first}
 reset
 tran 20p 140n
 meas tran rail_first avg v(vdd) from=30n to=90n
@@ -175,37 +194,65 @@ def environment():
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
 
 
+def level_files(variant, folder, root=ROOT):
+    """Write the levels above the cells into folder, without includes."""
+    if variant not in VARIANTS:
+        raise FitError(f"unknown variant {variant!r}, not one of "
+                       + ", ".join(sorted(VARIANTS)))
+    lines = []
+    for level in VARIANTS[variant]["levels"]:
+        source = root / "circuits" / f"{level}.sp"
+        if not source.is_file():
+            raise FitError(f"{source} is missing")
+        kept = [line for line in source.read_text().splitlines()
+                if not line.lower().startswith(".include")]
+        target = folder / f"{level}.sp"
+        target.write_text("\n".join(kept) + "\n")
+        lines.append(f".include {target}")
+    return "\n".join(lines)
+
+
 def model_card(parameters):
     return " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
 
 
-def main():
+def main(variant):
     header, netlist, folder, vdd = environment()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    macro = MACRO.format(header=header, netlist=netlist, root=ROOT)
+    levels = level_files(variant, folder)
+    settings = VARIANTS[variant]
+    macro = MACRO.format(header=header, netlist=netlist, levels=levels,
+                         top=variant, load=settings["load"])
+    vrail = settings["vrail"]
 
     # Standby leakage
     text = run_deck(folder, "standby", STANDBY_DECK.format(macro=macro, vdd=vdd))
     leak = read_figures(text, ["leak_na"])["leak_na"] * 1e-9
 
-    # Coupling gain, node-A time and capacitance from the step
-    run_deck(folder, "step", STEP_DECK.format(
-        macro=macro, vdd=vdd, step=STEP_VOLTS, top=vdd + STEP_VOLTS))
-    time, (rail, drive, current) = read_columns(folder / "step.txt", 3)
-    window = time >= 40e-9
-    gain, tau = fit_coupling(time[window], rail[window], drive[window])
-    cin = charge_capacitance(time, rail, current - leak, 49.5e-9, 52.5e-9)
-
     # Pulse I-V and the 1 A pulse
     currents = LINE_CURRENTS + FULL_CURRENTS
-    points = "".join(POINT.format(n=n, vtlp=50 * amps + 3.0 + 0.6 * max(amps - 1, 0))
+    points = "".join(POINT.format(n=n, vtlp=50 * amps + vrail - 0.5 + 0.6 * max(amps - 1, 0))
                      for n, amps in enumerate(currents))
     names = [f"{kind}_{n}" for n in range(len(currents)) for kind in ("rail", "current")]
-    text = run_deck(folder, "tlp", TLP_DECK.format(macro=macro, points=points))
+    text = run_deck(folder, "tlp", TLP_DECK.format(macro=macro, points=points,
+                                                   first=50 + vrail))
     figures = read_figures(text, names + ["rail_v", "current_a", "vtlp_v"])
     pairs = [(figures[f"current_{n}"], figures[f"rail_{n}"]) for n in range(len(currents))]
     clamp = fit_clamp(pairs[:len(LINE_CURRENTS)], pairs[len(LINE_CURRENTS):])
+
+    # Coupling gain, node-A time and capacitance from the step
+    # It starts at the corner supply, or below the fitted holding voltage
+    # where that is lower, because a clamp that conducts at its own supply
+    # has no standby state to step from.
+    start = min(vdd, clamp["vh"] - STEP_BELOW_HOLD)
+    run_deck(folder, "step", STEP_DECK.format(
+        macro=macro, vdd=start, step=STEP_VOLTS, top=start + STEP_VOLTS))
+    time, (rail, drive, current) = read_columns(folder / "step.txt", 3)
+    window = time >= 40e-9
+    gain, tau = fit_coupling(time[window], rail[window], drive[window])
+    resting = np.mean(current[(time >= 40e-9) & (time < 49e-9)])
+    cin = charge_capacitance(time, rail, current - resting, 49.5e-9, 52.5e-9)
 
     # Fitted model on the same pulse
     parameters = {"gain": gain, "tau": tau, "cin": cin, "vtrig": TRIGGER_VOLTS,
@@ -219,10 +266,10 @@ def main():
     model = read_figures(text, ["model_rail_v", "model_current_a"])
     error = rail_error_pct(model["model_rail_v"], figures["rail_v"])
 
-    print("# gain, tau_ns and cin_pf from a small rail step, leak_na from the standby")
+    print("# gain, tau_ns and cin_pf from a small rail step from step_from_v, leak_na from the standby")
     print("# testbench; vh_v and ron_ohm from pulses at 0.1 to 0.75 A, vfet_v and rfet_ohm")
     print("# from pulses at 1.5 and 2 A; vtrig_v and tlatch_ns are fixed")
-    for name, value in (("gain", gain), ("tau_ns", tau * 1e9), ("cin_pf", cin * 1e12),
+    for name, value in (("step_from_v", start), ("gain", gain), ("tau_ns", tau * 1e9), ("cin_pf", cin * 1e12),
                         ("leak_na", leak * 1e9), ("vh_v", clamp["vh"]),
                         ("ron_ohm", clamp["ron"]), ("vfet_v", clamp["vfet"]),
                         ("rfet_ohm", clamp["rfet"]), ("vtrig_v", TRIGGER_VOLTS),
@@ -236,7 +283,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1] if len(sys.argv) > 1 else "abeclamp")
     except FitError as error:
         print(f"model_check: {error}", file=sys.stderr)
         sys.exit(1)
