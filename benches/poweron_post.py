@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# poweron_post.py  Coupling gain from the poweron run log
+# poweron_post.py  Coupling gain and node A time from the poweron log
 # ==============================================================================
 
 import os
@@ -61,6 +61,17 @@ def gain_from_log(text):
     )
 
 
+def time_constant_from_log(text):
+    """Return Rn times node A's whole capacitance, in seconds."""
+    if not text.strip():
+        raise ValueError("run log is empty")
+    values = read_values(text)
+    capacitance = sum(values[name] for name in NAMES if name.endswith("_pf"))
+    if not capacitance > 0 or not values["rn_kohm"] > 0:
+        raise ValueError("node A's capacitance and Rn must be positive")
+    return values["rn_kohm"] * 1e3 * capacitance * 1e-12
+
+
 def main():
     run_dir = os.environ.get("SIGNOFF_DIR")
     try:
@@ -69,12 +80,15 @@ def main():
         log = Path(run_dir) / "run.log"
         if not log.is_file():
             raise ValueError(f"no run log at {log}")
-        gain = gain_from_log(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        gain = gain_from_log(text)
+        tau = time_constant_from_log(text)
     except (OSError, ValueError) as error:
         print(f"poweron_post: {error}", file=sys.stderr)
         return 1
 
     print(f"coupling_gain = {gain:.4f}")
+    print(f"tau_a_ns = {tau * 1e9:.3f}")
     return 0
 
 

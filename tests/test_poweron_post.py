@@ -22,6 +22,10 @@ GOOD_GAIN = coupling_gain(cgd=0.3412345e-12, cgs=(0.36 + 0.08) * 1e-12,
                           cgb=0.30e-12, rn=40e3, freq=50e6, ct=0.02e-12)
 
 
+# Rn times every capacitance at A in the good log, 40 kOhm and 1.1012345 pF
+GOOD_TAU = 40e3 * (0.3412345 + 0.36 + 0.30 + 0.08 + 0.02) * 1e-12
+
+
 def run_post(run_dir):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_DIR", None)
@@ -39,7 +43,19 @@ def test_good_log_output(tmp_path):
     (tmp_path / "run.log").write_text(GOOD_LOG)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == [f"coupling_gain = {GOOD_GAIN:.4f}"]
+    assert result.stdout.splitlines() == [f"coupling_gain = {GOOD_GAIN:.4f}",
+                                          f"tau_a_ns = {GOOD_TAU * 1e9:.3f}"]
+
+
+def test_good_log_time_constant():
+    assert poweron_post.time_constant_from_log(GOOD_LOG) == pytest.approx(GOOD_TAU)
+    assert GOOD_TAU == pytest.approx(44.05e-9, rel=1e-3)
+
+
+def test_time_constant_needs_rn():
+    text = GOOD_LOG.replace("rn_kohm", "rn_ohms")
+    with pytest.raises(ValueError):
+        poweron_post.time_constant_from_log(text)
 
 
 def test_two_values_rejected():
