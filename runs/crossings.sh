@@ -5,26 +5,36 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+# Variant
+# abeclamp (default) or abeclamp33, whose files carry the suffix 33
+variant=${1:-abeclamp}
+suffix=${variant#abeclamp}
+config=signoff/$variant.toml
+limits=signoff/$variant.limits.toml
+crossings=runs/crossings$suffix.corners.toml
+for file in "$config" "$limits" "$crossings"; do
+    [ -f "$file" ] || { echo "crossings: $file is missing" >&2; exit 1; }
+done
+
 # Crossings from the corners file, and those that the sign-off configuration
 # already holds as corners of its own
 first_names() { sed -n '/^\[\['"$1"'\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' "$2"; }
-corners=$( { first_names corner runs/crossings.corners.toml
-             first_names corner signoff/abeclamp.toml; } | paste -sd, -)
-benches=$(first_names bench signoff/abeclamp.toml)
-scratch=build/crossings
-record=runs/crossings.txt
+corners=$( { first_names corner "$crossings"
+             first_names corner "$config"; } | paste -sd, -)
+benches=$(first_names bench "$config")
+scratch=build/crossings$suffix
+record=runs/crossings$suffix.txt
 
 # Scratch configuration
 # signoff sim takes only a configuration's own corners, so a copy of the
 # locked limits gains the crossings under build/. The locked file is never
 # touched.
 mkdir -p "$scratch"
-cat signoff/abeclamp.limits.toml runs/crossings.corners.toml \
-    > "$scratch/abeclamp_crossings.limits.toml"
-sed 's#^include *= *"signoff/abeclamp.limits.toml"#include = "'"$scratch"'/abeclamp_crossings.limits.toml"#' \
-    signoff/abeclamp.toml > "$scratch/abeclamp_crossings.toml"
-grep -q "^include = \"$scratch/" "$scratch/abeclamp_crossings.toml" || {
-    echo "crossings: the include line of signoff/abeclamp.toml was not found" >&2
+cat "$limits" "$crossings" > "$scratch/${variant}_crossings.limits.toml"
+sed 's#^include *= *"'"$limits"'"#include = "'"$scratch"'/'"$variant"'_crossings.limits.toml"#' \
+    "$config" > "$scratch/${variant}_crossings.toml"
+grep -q "^include = \"$scratch/" "$scratch/${variant}_crossings.toml" || {
+    echo "crossings: the include line of $config was not found" >&2
     exit 1
 }
 
@@ -33,18 +43,20 @@ commit=$(git rev-parse --short HEAD)
 [ -z "$(git status --porcelain -- circuits benches layout signoff)" ] ||
     commit="$commit with uncommitted changes"
 {
-    echo "Crossings of the abeclamp benches"
+    echo "Crossings of the $variant benches"
     echo
-    echo "Made by:  make crossings (runs/crossings.sh)"
+    echo "Made by:  make crossings VARIANT=$variant (runs/crossings.sh)"
     echo "Date:     $(date -u '+%Y-%m-%d %H:%M UTC')"
     echo "Commit:   $commit"
-    echo "Corners:  $corners (runs/crossings.corners.toml, signoff/abeclamp.toml)"
+    echo "Corners:  $corners ($crossings, $config)"
     echo "Benches:  $(echo $benches)"
 } > "$record"
 
-# Schematic, then the drawn blocks extracted
+# Schematic, then the drawn blocks extracted where the variant has any
+views=schematic
+grep -q '^layout' "$config" && views="schematic extracted"
 status=0
-for view in schematic extracted; do
+for view in $views; do
     if [ "$view" = schematic ]; then
         flag="--schematic"
         title="every block on its schematic"
@@ -52,7 +64,7 @@ for view in schematic extracted; do
         flag=""
         title="detector, BigFET and pad cell extracted"
     fi
-    command="signoff sim $scratch/abeclamp_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
+    command="signoff sim $scratch/${variant}_crossings.toml $(echo $benches) --corner $corners --samples 0 -j 6 $flag --out $scratch/$view"
     {
         echo
         echo "== $view: $title"

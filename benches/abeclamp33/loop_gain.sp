@@ -22,7 +22,7 @@ rstrap_vdd vdd srcfet  {strap33_vdd_ohm}
 rstrap_vss drn 0       {strap33_vss_ohm}
 xload  gate 0 0 0  sky130_fd_pr__nfet_g5v0d10v5  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.nodeset v(vdd)=5.5 v(a)=2.5 v(xdetector.b)=1.0 v(xdetector.k)=5.2
+.nodeset v(vdd)=5.5 v(a)=2.5 v(xdetector.b)=1.0 v(xdetector.k)=5.4 v(xdetector.xfeedback.f)=1.5
 
 .include ../common/loop_gain.sp
 
