@@ -6,9 +6,10 @@
 
 * Isolated NPNs as diodes
 * Base and collector form the anode, the emitter the cathode, each device in
-* its own deep n-well. Five stages hold the rail above 3.85 V at ff, 85 C,
-* where four would give about 3.5 V. One 1 x 2 um device a stage, since the
-* higher current density lifts each stage at 85 C.
+* its own deep n-well. Five stages hold the rail about 0.5 V above the
+* 3.85 V floor at ff, 85 C, where four give about 3.74 V. One 1 x 2 um
+* device a stage, so that a stage left out moves the holding voltage by a
+* whole junction.
 xq1  K   K   n1  VSS  sky130_fd_pr__npn_05v5_W1p00L2p00
 xq2  n1  n1  n2  VSS  sky130_fd_pr__npn_05v5_W1p00L2p00
 xq3  n2  n2  n3  VSS  sky130_fd_pr__npn_05v5_W1p00L2p00

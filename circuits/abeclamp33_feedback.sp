@@ -12,9 +12,10 @@ xmp  K  A  VDD VDD  sky130_fd_pr__pfet_g5v0d10v5  w=200 l=0.5 nf=20
 
 * Mn, pull-down of A
 * Integrating path of the holding loop, into Rn and node A. 20 um at the
-* 0.5 um minimum length holds the loop's low-frequency gain at 15 to 19 dB and the
-* holding voltage 0.65 V above its floor at ff, 85 C. Two fingers of 10 um,
-* drain inside.
+* 0.5 um minimum length holds the loop's low-frequency gain at 15 to 19 dB.
+* Twice as wide lowers the holding voltage by about 0.15 V but costs 15 to
+* 20 deg of phase margin at 1 nF and 10 nF. Two fingers of 10 um, drain
+* inside.
 xmn  A  B  VSS VSS  sky130_fd_pr__nfet_g5v0d10v5  w=20 l=0.5 nf=2
 +    ad=6.2 as=9.1 pd=21.24 ps=41.82
 
