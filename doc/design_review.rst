@@ -18,8 +18,8 @@ the crossings and on stimuli outside the benches (findings 12 to 18). With
 every row met on the extracted core, the plan of the heavy-decoupling
 repair, the drawn pad cell and the 3.3 V variant was read by one more
 reviewer, who also ran the extracted core on a 10 nF domain and on 0.2 ns
-edges (findings 20 to 24; the findings on the 3.3 V variant are kept with
-that work). The
+edges (findings 20 to 24). The same reviewer's findings on the 3.3 V
+variant are rows 25 to 27, answered with the variant's schematic. The
 table below keeps every finding, the fix taken in this design, and the test
 or run that covers it. Figures are from the run named in the README's
 results table, with the detector and BigFET extracted and the pad cell on
@@ -234,3 +234,42 @@ coverage.
        costs is printed by poweron (charge_nc).
      - fast_edge_peak at 1 A, every corner; fast_edge_peak_2a printed at
        2 A.
+   * - 25
+     - The 3.3 V holding pulse of 10 V into 1 pF stalls near 3.15 V at ss,
+       -40 C, where only the coupled drive turns the BigFET on, and climbs
+       to the 5.4 to 5.8 V holding voltage only as node A recovers, so the
+       30 to 90 ns ripple window opens 3 to 10 % below it.
+     - High
+     - The variant's tlp_hold drives 18 V. Node A was made faster than
+       planned (Rn 2.6 kOhm, 22 to 32 ns over the corners) and the holding
+       voltage lower (Rp 150 kOhm), and the time at which the rail comes
+       within 1 % of the holding voltage is printed and held to 30 ns by a
+       row of the project's own (26.2 ns at worst, ss_cold).
+     - holding_climb and holding_loop_settled at every corner of
+       signoff/abeclamp33.toml; runs/crossings33.txt.
+   * - 26
+     - The first budget of the 3.3 V coupling took a third of the
+       thick-oxide BigFET's gate capacitance (Ct about 1.8 pF, Rn about
+       12 kOhm), which gives a gain of about 0.55 and a node A of 76 to
+       92 ns, so a 2 ns power-on edge leaves about 130 uA in the BigFET at
+       100 ns at ff, 85 C with high passives.
+     - Medium
+     - Ct from the measured capacitances, drawn as 50 x 50 um (about 5 pF),
+       and Rn 2.6 kOhm: coupling gain 0.35 to 0.40 and node A 22 to 32 ns.
+       A 40 ns node A, as the plan budgeted, cost phase margin (failure
+       note 2.2), and a gain of 0.45 let the 1 nF on ratio fall to 0.43
+       at a -40 C crossing (note 2.7). The ff, 85 C, passives-high
+       crossing is a corner of the variant's configuration.
+     - poweron.coupling_gain and poweron.tau_a_ns at every corner;
+       poweron_current at ff_hot_phi (31.9 uA); the rn33_tenfold fault.
+   * - 27
+     - The proposed 3.3 V limits held the holding floor at 3.8 V and the
+       2 A stretch at 8.0 V, on the easier side of the ratios that their
+       own header gives (3.82 V and 7.875 V).
+     - Low
+     - The locked limits were rounded toward the stricter side: holding
+       floor 3.85 V, 1 A rail 7.0 V, 2 A stretch 7.8 V, glitch 5.5 V. The
+       variant's BigFET straps are carried as estimated wire loads (0.108
+       and 0.100 Ohm) until the array is drawn.
+     - holding_voltage (4.33 V at ff_hot), rail_1a (5.70 V at ss_cold),
+       rail_2a (6.33 V at ss_hot) in signoff/abeclamp33.toml.

@@ -354,3 +354,103 @@ damped detector raised the rail at 1 A by 0.13 V, against the down diode's
 5.5 V rating (pad_voltage). Six stripes bring the contacts to 0.54 Ohm and
 the pad to 5.30 V (extracted, in the run named in the README's results
 table).
+
+2 Failures of the 3.3 V variant
+===============================
+
+The figures of these notes are from the variant's schematic, run with
+``signoff sim signoff/abeclamp33.toml`` at the four sign-off corners, or
+at the crossings where a note says so, with the sizes of that step.
+
+2.1 Rn drawn for 5.2 kOhm came out at 3.3 kOhm
+----------------------------------------------
+
+The first cut sized Rn by the 1.8 V coupling's comment, 3.3 kOhm for
+2.46 um, and drew 4.4 um for the plan's 5.2 kOhm. The poweron testbench
+measured 3.34 kOhm at tt, because the 1.8 V figure was not the one that
+its own poweron run measures (2.47 kOhm). The res_high_po of 0.35 um width
+measured about 1.6 kOhm plus 0.35 kOhm a micrometre. Rn is now sized from
+the measured rn_kohm.
+
+2.2 Rn at the planned 5.2 kOhm cut the phase margin to 31 deg
+-------------------------------------------------------------
+
+With Rn at 8.5 um (4.6 kOhm at tt, node A at about 37 ns) the holding
+loop's low-frequency gain rose from 15 to 18 dB and its phase margin fell
+to 31 to 38 deg at 10 nF and 35 to 50 deg at 1 nF, against 45 deg, while
+the 1 nF on ratio gained only 0.02. The 1 pF holding pulse also climbed
+more slowly. Rn went the other way, to 2.8 um (2.6 kOhm at tt, node A at
+22 to 32 ns over the corners), and the coupling gain, not Rn, sets how
+hard a 1 nF ramp drives the BigFET before the latch acts.
+
+2.3 The fast path drifted the 1 pF rail through the holding window
+------------------------------------------------------------------
+
+With Mi at 60 um and Cf at 70 x 70 um, the sizes that damp the 1.8 V loop,
+node F fell from 2.4 V to 0.2 V over the whole 100 ns pulse at ff, 85 C,
+and the 1 pF rail rose with it from 4.34 to 4.51 V. The rail reached
+within 1 % of its mean only at 38 ns, and the ripple was 3.2 %. The
+thick-oxide Mi carries less current for its width, so F settled through
+Cf far more slowly than in the 1.8 V detector. Mi at 20 um and Cf at
+50 x 50 um left the 1 pF ripple at 1 % or less and the phase margin at
+52 deg or more at 10 nF in that step.
+
+2.4 One dropped diode was not caught at ff, 85 C
+------------------------------------------------
+
+With Rp at 47 kOhm the holding voltage was 4.52 V at ff, 85 C, and the
+planted fault that leaves a stage out of the string lowered it only to
+3.88 V, above the 3.85 V floor, so holding_voltage passed under the fault.
+The string ran at about 21 uA and node B needed about 1 V to make Mn sink
+Rn's current. A wider Mn (40 or 60 um) took 0.15 to 0.27 V off but cost
+10 to 25 deg of phase margin. Rp at 150 kOhm runs the string at about
+7 uA and takes 0.17 V off the holding voltage with the loop gain nearly
+unchanged, because the string's own small-signal resistance rises with
+Rp. The holding voltage is now 4.33 V at ff, 85 C, and the fault gives
+3.74 V.
+
+2.5 The model fit failed under the dropped-diode fault
+------------------------------------------------------
+
+With a stage left out, the clamp drew 69 mA at 3.6 V, ff, 85 C, so the
+fit's coupling step from the corner supply started from a conducting clamp
+and the node-A fit ran to the end of its range. A failed fit is an error
+and not a failure of the model's row, so the fault was not caught. The
+coupling step now starts at the corner supply or 0.5 V below the fitted
+holding voltage, whichever is lower, and the resting current is taken from
+the step's own run. The fitted figures of the 1.8 V macro are unchanged,
+since its holding voltage is above 2.5 V, and the model's fitted holding
+voltage under the fault is below the 3.85 V floor.
+
+2.6 The loop-gain testbench found no latched point at -40 C
+-----------------------------------------------------------
+
+The operating point of the loop-gain testbench settled in the off state at
+ss, -40 C and at the fs, -40 C crossing, where the 0.25 A holding current
+lifted the rail to 18 to 20 V, and the phase margin could not be measured. The nodeset now holds node F as well,
+near its latched value, and the testbench finds the latched point at every
+corner and crossing and at all three domains.
+
+2.7 The 1 nF on ratio fell to 0.43 at a -40 C crossing
+------------------------------------------------------
+
+With Ct at 42 x 42 um the holding pulse into 1 nF reached the holding
+voltage of 5.68 V at ss, -40 C with low passives only at 11 ns, and at
+10 ns the BigFET carried 0.43 of the mean current on the coupled drive
+alone, against the locked 0.5 at ss_cold (runs/crossings33.txt before the
+fix). fs at both temperatures gave 0.49 and 0.50. Ct at 50 x 50 um lowers
+the coupling gain to 0.35 to 0.40, so the ramp drives the BigFET harder
+before the latch acts. The least on ratio over every corner and crossing
+is now 0.52, and the 1 pF rail, which stalls lower, still reaches the
+holding voltage by 26 ns at worst.
+
+2.8 A 10 nF domain is taken over late
+-------------------------------------
+
+On 10 nF the 40 V holding pulse from 50 Ohm brings the rail to the
+variant's 4.3 to 5.5 V holding voltage only after 50 to 70 ns, and at about
+0.08 V/ns the coupled drive barely turns the BigFET on before the latch
+fires. The on ratio is 0.16 to 0.21 and the ripple 3.4 to 8.2 % over the
+corners, and the ripple is 37 % at ss, -40 C with low passives. The
+variant is rated for 1 nF, these rows print at 10 nF as stretch rows, and
+they stand on signoff/pending.
