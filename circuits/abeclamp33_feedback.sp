@@ -12,7 +12,7 @@ xmp  K  A  VDD VDD  sky130_fd_pr__pfet_g5v0d10v5  w=200 l=0.5 nf=20
 
 * Mn, pull-down of A
 * Integrating path of the holding loop, into Rn and node A. 20 um at the
-* 0.5 um minimum length holds the loop's low-frequency gain at 15 to 19 dB.
+* 0.5 um minimum length holds the loop's low-frequency gain at 11 to 14 dB.
 * Twice as wide lowers the holding voltage by about 0.15 V but costs 15 to
 * 20 deg of phase margin at 1 nF and 10 nF. Two fingers of 10 um, drain
 * inside.
