@@ -9,6 +9,18 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN      := abeclamp_detector abeclamp_bigfet abeclamp_pad
 
+# Variant of the curves and of the kit comparison (abeclamp or abeclamp33).
+# Its records and plots carry the variant's suffix, none for abeclamp.
+VARIANT    ?= abeclamp
+SUFFIX     := $(VARIANT:abeclamp%=%)
+
+# abeclamp33 is not drawn, so its runs need the model alone
+ifeq ($(VARIANT),abeclamp)
+NEEDED     := layout model
+else
+NEEDED     := model
+endif
+
 export PDK_ROOT
 
 .PHONY: all layout model pictures signoff crossings waveforms kit-comparison rail \
@@ -59,20 +71,22 @@ signoff: layout model | $(PACKAGES)
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 
-# Every bench at the crossing corners, on the schematic and extracted,
-# outside CI. The record goes to runs/crossings.txt.
-crossings: layout model | $(PACKAGES)
-	runs/crossings.sh
+# Every bench at the crossing corners, on the schematic and, where the
+# variant is drawn, extracted, outside CI. The record goes to
+# runs/crossings$(SUFFIX).txt.
+crossings: $(NEEDED) | $(PACKAGES)
+	runs/crossings.sh $(VARIANT)
 
 # Waveforms of the datasheet at tt, into runs/ and doc/, outside CI
 waveforms: layout model | $(PACKAGES)
 	$(PYTHON) runs/waveforms.py
 
-# The kit's sky130_fd_io__top_lvclamp beside abeclamp on the same benches,
-# outside CI. The record goes to runs/kit_clamp_comparison.txt and the plot
-# to doc/kit_clamp_comparison.png.
-kit-comparison: layout model | $(PACKAGES)
-	$(PYTHON) -m measure.kit_comparison
+# The kit's rail clamp beside the variant on the same benches, outside CI:
+# sky130_fd_io__top_lvclamp beside abeclamp, sky130_fd_io__top_hvclamp beside
+# abeclamp33. The record goes to runs/kit_clamp_comparison$(SUFFIX).txt and
+# the plot to doc/kit_clamp_comparison$(SUFFIX).png.
+kit-comparison: $(NEEDED) | $(PACKAGES)
+	$(PYTHON) -m measure.kit_comparison --variant $(VARIANT)
 
 # Twenty clamp models on a resistive bus, fitted afresh at each corner, and
 # three extracted clamps against three models, outside CI. The record goes
@@ -84,17 +98,17 @@ rail: layout model | $(PACKAGES)
 # Datasheet curves, outside CI
 # Each writes its record under runs/ and then draws its PNG under doc/ from
 # that record.
-tlp-iv: layout model | $(PACKAGES)
-	$(PYTHON) runs/tlp_iv.py
-	$(PYTHON) runs/plot_tlp_iv.py runs/tlp_iv.txt doc/tlp_iv.png
+tlp-iv: $(NEEDED) | $(PACKAGES)
+	$(PYTHON) runs/tlp_iv.py --variant $(VARIANT)
+	$(PYTHON) runs/plot_tlp_iv.py --variant $(VARIANT) runs/tlp_iv$(SUFFIX).txt doc/tlp_iv$(SUFFIX).png
 
 cdomain-sweep: layout model | $(PACKAGES)
 	$(PYTHON) runs/cdomain_sweep.py
 	$(PYTHON) runs/plot_cdomain_sweep.py runs/cdomain_sweep.txt doc/cdomain_sweep.png
 
-standby-temp: layout model | $(PACKAGES)
-	$(PYTHON) runs/standby_temp.py
-	$(PYTHON) runs/plot_standby_temp.py runs/standby_temp.txt doc/standby_temp.png
+standby-temp: $(NEEDED) | $(PACKAGES)
+	$(PYTHON) runs/standby_temp.py --variant $(VARIANT)
+	$(PYTHON) runs/plot_standby_temp.py --variant $(VARIANT) runs/standby_temp$(SUFFIX).txt doc/standby_temp$(SUFFIX).png
 
 # Substrate current of the up diode's vertical PNP under the 1 A pad zap,
 # outside CI. The record goes to runs/pad_substrate.txt.

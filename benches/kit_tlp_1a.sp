@@ -5,35 +5,13 @@
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice
 
-.param cdomain = 1e-12
-.param vtlp    = 53.5
+* Levels of the 1.8 V domain
+.param vrail = 3.5
 
-* Kit clamp and protected domain
-xdut   vdd vdd 0  sky130_fd_io__top_lvclamp
-cdom   vdd 0  {cdomain}
+* Kit clamp, gate copied onto trigger
+xdut     vdd vdd 0  sky130_fd_io__top_lvclamp
+etrigger trigger 0  xdut.g_nclamp_lvc1 0  1
 
-* TLP, 50 Ohm, 2 ns edges, 100 ns flat
-vtlp   src 0  pulse(0 {vtlp} 1n 2n 2n 100n 1)
-rtlp   src vdd  50
-
-.save v(vdd) v(xdut.g_nclamp_lvc1) i(vtlp)
-
-.control
-* Pass one, then set the open-circuit voltage for 1.00 A
-tran 20p 140n
-meas tran rail_first avg v(vdd) from=30n to=90n
-let vnext = 50 * 1.0 + rail_first
-alterparam vtlp = $&vnext
-reset
-
-* Pass two
-tran 20p 140n
-meas tran rail_v avg v(vdd) from=30n to=90n
-meas tran itlp avg i(vtlp) from=30n to=90n
-meas tran rail_peak_v max v(vdd) from=0 to=10n
-meas tran trigger_mean_v avg v(xdut.g_nclamp_lvc1) from=30n to=90n
-let current_a = -itlp
-print rail_v current_a rail_peak_v trigger_mean_v
-.endc
+.include common/kit_tlp_1a.sp
 
 .end

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import json
 import math
 import os
 import re
@@ -20,10 +21,12 @@ if str(ROOT) not in sys.path:
 
 from measure.record import commit_label  # noqa: E402
 from measure.simlines import parse_line  # noqa: E402
+from measure.variants import library_cells, variant as variant_named  # noqa: E402
 
 KIT_CELL = "sky130_fd_io__top_lvclamp"
 KIT_GDS = "sky130A/libs.ref/sky130_fd_io/gds/sky130_fd_io.gds"
 PROJECT_CELLS = ("abeclamp_detector", "abeclamp_bigfet", "abeclamp_pad")
+KIT_TABLES = "runs/kit_comparison.toml"
 
 # TLP amplitude tolerance of the two-pass benches
 TLP_CURRENT_A = 1.0
@@ -70,7 +73,76 @@ FIGURES = (
            "tlp_1a", "kit_tlp_1a", "rail_peak_v"),
 )
 
+# Values are kept under "abeclamp" for the variant's macro, whichever it is
 CLAMPS = ("abeclamp", "kit")
+KIT_BENCHES = tuple(sorted({figure.kit_bench for figure in FIGURES}))
+
+
+# ------------------------------------------------------------------------------
+# Variant and kit clamp
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pairing:
+    name: str = "abeclamp"
+    kit_cell: str = KIT_CELL
+    kit_label: str = "kit lvclamp"
+    cells: tuple = PROJECT_CELLS
+    drawn: bool = True
+    limits: str = "signoff/abeclamp.limits.toml"
+
+
+def kit_table(path, name):
+    """Return the variant's table of the kit comparison file."""
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    if name not in data:
+        raise ValueError(f"{path} has no table {name}")
+    table = data[name]
+    for key in ("kit_cell", "kit_label", "bench", "spec"):
+        if key not in table:
+            raise ValueError(f"table {name} of {path} has no {key}")
+    decks = {bench.get("name") for bench in table["bench"]}
+    missing = [bench for bench in KIT_BENCHES if bench not in decks]
+    if missing:
+        raise ValueError(f"table {name} of {path} lacks bench "
+                         + ", ".join(missing))
+    return table
+
+
+def pairing_of(variant, table, root=ROOT):
+    return Pairing(variant.name, table["kit_cell"], table["kit_label"],
+                   library_cells(root / variant.config), variant.drawn,
+                   variant.limits)
+
+
+def toml_value(value):
+    """Return a value as TOML text, for the types that a bench or row holds."""
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        if not math.isfinite(value):
+            raise ValueError(f"{value!r} has no TOML form here")
+        return repr(value)
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}"
+                               for key, item in value.items()) + "}"
+    raise ValueError(f"{value!r} has no TOML form here")
+
+
+def config_blocks(table):
+    """Return the [[bench]] and [[spec]] blocks of a variant's table."""
+    lines = []
+    for kind in ("bench", "spec"):
+        for entry in table[kind]:
+            lines += ["", f"[[{kind}]]"]
+            lines += [f"{key} = {toml_value(value)}"
+                      for key, value in entry.items()]
+    return "\n".join(lines) + "\n"
 
 
 # ------------------------------------------------------------------------------
@@ -263,9 +335,10 @@ def aligned(lines):
     return "\n".join(text)
 
 
-def format_table(entries):
-    header = ("Figure", "Unit", "Corner", "abeclamp", "kit clamp",
-              "kit/abeclamp", "Limit", "abeclamp", "kit clamp")
+def format_table(entries, pairing=Pairing()):
+    name = pairing.name
+    header = ("Figure", "Unit", "Corner", name, "kit clamp",
+              f"kit/{name}", "Limit", name, "kit clamp")
     lines = [header]
     for entry in entries:
         lines.append((entry.figure.label, entry.figure.unit, entry.corner,
@@ -281,31 +354,35 @@ def format_table(entries):
 # Area and views
 # ------------------------------------------------------------------------------
 
-def block_areas(layout_dir, kit_gds):
-    """Return (name, width, height, area, source) of every block compared."""
+def block_areas(layout_dir, kit_gds, pairing=Pairing()):
+    """Return (name, width, height, area, source) of every block compared.
+
+    A variant that is not drawn has no blocks of its own here.
+    """
     from layout.render import area_of
 
     blocks = []
-    for cell in PROJECT_CELLS:
+    for cell in pairing.cells if pairing.drawn else ():
         gds = Path(layout_dir) / f"{cell}.gds"
         width, height = area_of(str(ROOT / gds), cell)
         blocks.append((cell, width, height, width * height, f"drawn, {gds}"))
-    width, height = area_of(str(kit_gds), KIT_CELL)
-    blocks.append((KIT_CELL, width, height, width * height,
+    width, height = area_of(str(kit_gds), pairing.kit_cell)
+    blocks.append((pairing.kit_cell, width, height, width * height,
                    f"kit GDS, {KIT_GDS}"))
     return blocks
 
 
-def format_areas(blocks):
+def format_areas(blocks, pairing=Pairing()):
     lines = [("Block", "Size (um)", "Area (um2)", "Source")]
-    ours = [block for block in blocks if block[0].startswith("abeclamp")]
-    others = [block for block in blocks if not block[0].startswith("abeclamp")]
+    ours = [block for block in blocks if block[0] != pairing.kit_cell]
+    others = [block for block in blocks if block[0] == pairing.kit_cell]
     for name, width, height, area, source in ours:
         size = f"{width:.2f} x {height:.2f}" if width is not None else "-"
         lines.append((name, size, f"{area:.0f}", source))
-    total = sum(block[3] for block in ours)
-    lines.append(("abeclamp, all blocks", "-", f"{total:.0f}",
-                  "sum of the drawn blocks"))
+    if ours:
+        total = sum(block[3] for block in ours)
+        lines.append((f"{pairing.name}, all blocks", "-", f"{total:.0f}",
+                      "sum of the drawn blocks"))
     for name, width, height, area, source in others:
         lines.append((name, f"{width:.2f} x {height:.2f}", f"{area:.0f}", source))
     return aligned(lines)
@@ -326,11 +403,11 @@ def view_of(cells_text, cell):
     raise ValueError(f"the run's cells hold no .subckt {cell}")
 
 
-def kit_kept(deck_text):
+def kit_kept(deck_text, kit_cell=KIT_CELL):
     """Fail unless the run deck still holds the kit's clamp."""
-    pattern = re.compile(rf"^\.subckt\s+{KIT_CELL}\s", re.IGNORECASE | re.MULTILINE)
+    pattern = re.compile(rf"^\.subckt\s+{kit_cell}\s", re.IGNORECASE | re.MULTILINE)
     if not pattern.search(deck_text):
-        raise ValueError(f"the run deck holds no .subckt {KIT_CELL}")
+        raise ValueError(f"the run deck holds no .subckt {kit_cell}")
 
 
 # ------------------------------------------------------------------------------
@@ -338,7 +415,6 @@ def kit_kept(deck_text):
 # ------------------------------------------------------------------------------
 
 COLOURS = {"abeclamp": "#1f5fa8", "kit": "#c8742a"}
-NAMES = {"abeclamp": "abeclamp", "kit": "kit lvclamp"}
 
 
 def panel_values(entries, keys, corners):
@@ -356,7 +432,7 @@ def panel_values(entries, keys, corners):
     return result, limits
 
 
-def plot(entries, corners, blocks, caption, path):
+def plot(entries, corners, blocks, caption, path, pairing=Pairing()):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -372,13 +448,14 @@ def plot(entries, corners, blocks, caption, path):
     figure, axes = plt.subplots(2, 3, figsize=(9.0, 5.2))
     positions = np.arange(len(corners))
     width = 0.38
+    names = {"abeclamp": pairing.name, "kit": pairing.kit_label}
 
     # Figures against corners
     for axis, (title, unit, keys, logarithmic) in zip(axes.flat, panels):
         values, limits = panel_values(entries, keys, corners)
         for offset, clamp in zip((-width / 2, width / 2), CLAMPS):
             axis.bar(positions + offset, values[clamp], width,
-                     color=COLOURS[clamp], label=NAMES[clamp])
+                     color=COLOURS[clamp], label=names[clamp])
         for position, limit in zip(positions, limits):
             if limit is not None:
                 axis.hlines(limit, position - 0.48, position + 0.48,
@@ -398,17 +475,22 @@ def plot(entries, corners, blocks, caption, path):
     axis = axes.flat[5]
     areas = {name: area for name, _, _, area, _ in blocks}
     bottom = 0.0
-    for name, label, shade in (("abeclamp_detector", "detector", "#1f5fa8"),
-                               ("abeclamp_bigfet", "BigFET", "#5b8fd0"),
-                               ("abeclamp_pad", "pad cell", "#a9c4e8")):
-        axis.bar(0, areas[name], 0.6, bottom=bottom, color=shade, label=label,
-                 edgecolor="white")
-        bottom += areas[name]
-    axis.bar(1, areas[KIT_CELL], 0.6, color=COLOURS["kit"])
+    if pairing.drawn:
+        for name, label, shade in (("abeclamp_detector", "detector", "#1f5fa8"),
+                                   ("abeclamp_bigfet", "BigFET", "#5b8fd0"),
+                                   ("abeclamp_pad", "pad cell", "#a9c4e8")):
+            axis.bar(0, areas[name], 0.6, bottom=bottom, color=shade,
+                     label=label, edgecolor="white")
+            bottom += areas[name]
+        axis.legend(fontsize=6.5, loc="upper right")
+    else:
+        axis.text(0, areas[pairing.kit_cell] * 0.1, "not drawn\nyet",
+                  ha="center", va="bottom", fontsize=7)
+        axis.set_xlim(-0.6, 1.6)
+    axis.bar(1, areas[pairing.kit_cell], 0.6, color=COLOURS["kit"])
     axis.set_xticks([0, 1])
-    axis.set_xticklabels(["abeclamp", "kit lvclamp"], fontsize=7)
-    axis.set_ylim(0, bottom * 1.5)
-    axis.legend(fontsize=6.5, loc="upper right")
+    axis.set_xticklabels([pairing.name, pairing.kit_label], fontsize=7)
+    axis.set_ylim(0, max(bottom, areas[pairing.kit_cell]) * 1.5)
     axis.set_title("Area", fontsize=9)
     axis.set_ylabel("um2", fontsize=8)
     axis.tick_params(axis="y", labelsize=7)
@@ -434,9 +516,9 @@ def lower_counts(entries):
     return counts
 
 
-def summary(entries):
+def summary(entries, pairing=Pairing()):
     lines = []
-    for clamp, title in (("abeclamp", "abeclamp"), ("kit", "The kit clamp")):
+    for clamp, title in (("abeclamp", pairing.name), ("kit", "The kit clamp")):
         missed = misses(entries, clamp)
         if not missed:
             lines.append(f"{title} meets every row compared at every corner run.")
@@ -456,29 +538,42 @@ def paragraph(text):
     return textwrap.fill(text, width=96)
 
 
-def format_record(header, views, entries, blocks, failures):
+def format_record(header, views, entries, blocks, failures,
+                  pairing=Pairing()):
+    name = pairing.name
     text = list(header)
     text += ["", "Views"]
-    text += [f"  {name:<11}{view}" for name, view in views]
+    text += [f"  {clamp:<11}{view}" for clamp, view in views]
     if failures:
         text += ["", "FAILED"] + [f"  {failure}" for failure in failures]
         return "\n".join(text) + "\n"
 
-    text += ["", "1 Figures", "", paragraph(
+    figures = (
         "Every figure is printed by the benches named in the commands above. "
-        "Each kit bench is the twin of an abeclamp bench with the same "
-        "stimulus. abeclamp's benches hold the whole macro with its pad cell "
+        f"Each kit bench is the twin of an {name} bench with the same "
+        f"stimulus. {name}'s benches hold the whole macro with its pad cell "
         "and the sensor gate load, while the kit's hold its clamp alone. "
-        "abeclamp's rail at 1 A includes its BigFET's strap resistance, which "
+        f"{name}'s rail at 1 A includes its BigFET's strap resistance, which "
         "the kit's netlist leaves out. Limits are the specification's, read "
-        "from signoff/abeclamp.limits.toml, and a blank limit means that no "
-        "row holds the figure at that corner."), "", format_table(entries)]
+        f"from {pairing.limits}, and a blank limit means that no row holds "
+        "the figure at that corner.")
+    if not pairing.drawn:
+        figures += (f" {name} is not drawn yet, so every one of its blocks is "
+                    "simulated on its schematic, and its strap and contact "
+                    f"resistances are the estimates in circuits/{name}.sp.")
+    text += ["", "1 Figures", "", paragraph(figures), "",
+             format_table(entries, pairing)]
 
-    text += ["", "2 Area", "", paragraph(
-        "Areas are the bounding boxes of the drawn cells."), "",
-        format_areas(blocks)]
+    if pairing.drawn:
+        area = "Areas are the bounding boxes of the drawn cells."
+    else:
+        area = (f"{name} is not drawn yet, so it has no area to set beside "
+                "the kit clamp's. The kit clamp's area is the bounding box of "
+                "its cell in the kit's GDS.")
+    text += ["", "2 Area", "", paragraph(area), "",
+             format_areas(blocks, pairing)]
 
-    text += ["", "3 Rows", ""] + summary(entries)
+    text += ["", "3 Rows", ""] + summary(entries, pairing)
     return "\n".join(text) + "\n"
 
 
@@ -509,26 +604,38 @@ def simulate(command, log):
     return result.stdout
 
 
-def main():
-    parser = argparse.ArgumentParser(description="abeclamp against the kit clamp")
-    parser.add_argument("--scratch", default="build/kitclamp")
-    parser.add_argument("--record", default="runs/kit_clamp_comparison.txt")
-    parser.add_argument("--plot", default="doc/kit_clamp_comparison.png")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="a variant against the kit clamp")
+    parser.add_argument("--variant", default="abeclamp")
+    parser.add_argument("--scratch")
+    parser.add_argument("--record")
+    parser.add_argument("--plot")
     parser.add_argument("--jobs", default="2")
-    args = parser.parse_args()
+    args = parser.parse_args(argv)
 
-    scratch = ROOT / args.scratch
+    try:
+        variant = variant_named(args.variant)
+        table = kit_table(ROOT / KIT_TABLES, variant.name)
+        pairing = pairing_of(variant, table)
+        blocks_text = config_blocks(table)
+    except (OSError, ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"kit_comparison: {error}", file=sys.stderr)
+        return 1
+    scratch_name = args.scratch or f"build/kitclamp{variant.suffix}"
+    record_name = args.record or variant.output("runs", "kit_clamp_comparison", "txt")
+    plot_name = args.plot or variant.output("doc", "kit_clamp_comparison", "png")
+
+    scratch = ROOT / scratch_name
     scratch.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    limits = ROOT / "signoff/abeclamp.limits.toml"
-    base = ROOT / "signoff/abeclamp.toml"
+    limits = ROOT / variant.limits
+    base = ROOT / variant.config
 
     # Scratch configuration
     # The kit benches and their stretch rows join a copy of the sign-off
     # configuration, so both clamps run on the same models and corners.
     config = scratch / "kit_comparison.toml"
-    config.write_text(base.read_text() + "\n"
-                      + (ROOT / "runs/kit_comparison.toml").read_text())
+    config.write_text(base.read_text() + "\n" + blocks_text)
     config_name = str(config.relative_to(ROOT))
     corners = corner_names(limits, base)
     corner_list = ",".join(corners)
@@ -538,19 +645,20 @@ def main():
     glitches = ["glitch", "kit_glitch"]
     commands = [
         (["signoff", "sim", config_name, *steady, *common,
-          "--out", f"{args.scratch}/steady"], steady, "steady"),
+          "--out", f"{scratch_name}/steady"], steady, "steady"),
         (["signoff", "sim", config_name, *glitches, *common,
-          "--at", "cdomain=1e-12,1e-9", "--out", f"{args.scratch}/glitch"],
+          "--at", "cdomain=1e-12,1e-9", "--out", f"{scratch_name}/glitch"],
          glitches, "glitch"),
     ]
 
     commit = commit_label(ROOT, ["Makefile", "benches", "circuits", "layout", "measure",
-                                 "runs/kit_comparison.toml", "signoff"])
+                                 KIT_TABLES, "signoff"])
     now = datetime.now(timezone.utc)
+    made_by = variant.made_by("kit-comparison", "measure/kit_comparison.py")
     header = [
-        f"Comparison of abeclamp with the kit's {KIT_CELL}",
+        f"Comparison of {variant.name} with the kit's {pairing.kit_cell}",
         "",
-        "Made by:  make kit-comparison (measure/kit_comparison.py)",
+        f"Made by:  {made_by}",
         f"Date:     {now:%Y-%m-%d %H:%M} UTC",
         f"Commit:   {commit}",
         f"Corners:  {', '.join(corners)}",
@@ -558,7 +666,7 @@ def main():
     header += [("Command:  " if position == 0 else "          ") + " ".join(command)
                for position, (command, _, _) in enumerate(commands)]
 
-    views = [("abeclamp", "not read"), ("kit", "not read")]
+    views = [(variant.name, "not read"), ("kit", "not read")]
     failures = []
     entries, blocks = [], []
     try:
@@ -570,37 +678,39 @@ def main():
 
         # Views from the run decks
         cells = (scratch / "steady/spec/leakage" / corners[0] / "cells.spice").read_text()
-        views[0] = ("abeclamp", ", ".join(f"{cell} {view_of(cells, cell)}"
-                                          for cell in PROJECT_CELLS))
+        views[0] = (variant.name, ", ".join(f"{cell} {view_of(cells, cell)}"
+                                            for cell in pairing.cells))
         kit_deck = (scratch / "steady/spec/kit_leakage" / corners[0] / "run.sp").read_text()
-        kit_kept(kit_deck)
-        views[1] = ("kit clamp", f"{KIT_CELL} schematic, from the kit's "
+        kit_kept(kit_deck, pairing.kit_cell)
+        views[1] = ("kit clamp", f"{pairing.kit_cell} schematic, from the kit's "
                     "netlist under libs.ref/sky130_fd_io/spice, kept by signoff "
                     "sim and run on the same models. The netlist carries no "
                     "wiring resistance and no junction areas.")
 
         entries = build_table(runs, corners, read_rows(limits))
-        blocks = block_areas("build/layout", pdk / KIT_GDS)
+        blocks = block_areas("build/layout", pdk / KIT_GDS, pairing)
 
-        caption = (f"Made by make kit-comparison at commit {commit}, "
-                   f"{now:%Y-%m-%d}, from fresh simulations. abeclamp: "
-                   f"{views[0][1]}. Kit lvclamp: the kit's schematic netlist. "
+        kit_label = pairing.kit_label[0].upper() + pairing.kit_label[1:]
+        caption = (f"Made by {variant.command('kit-comparison')} at commit {commit}, "
+                   f"{now:%Y-%m-%d}, from fresh simulations. {variant.name}: "
+                   f"{views[0][1]}. {kit_label}: the kit's schematic netlist. "
                    "Dashed lines are the specification's limits. The glitch "
                    "panel shows the worse of 1 pF and 1 nF.")
-        plot(entries, corners, blocks, caption, ROOT / args.plot)
+        plot(entries, corners, blocks, caption, ROOT / plot_name, pairing)
     except (OSError, RuntimeError, ValueError, KeyError) as error:
         failures.append(str(error))
 
-    record = ROOT / args.record
-    record.write_text(format_record(header, views, entries, blocks, failures))
+    record = ROOT / record_name
+    record.write_text(format_record(header, views, entries, blocks, failures,
+                                    pairing))
     if failures:
         # Remove a stale plot, so that a failed run cannot pass for a fresh one
-        (ROOT / args.plot).unlink(missing_ok=True)
-        print(f"kit_comparison: failed, see {args.record}: {failures[0]}",
+        (ROOT / plot_name).unlink(missing_ok=True)
+        print(f"kit_comparison: failed, see {record_name}: {failures[0]}",
               file=sys.stderr)
         return 1
 
-    print(f"kit_comparison: written to {args.record} and {args.plot}")
+    print(f"kit_comparison: written to {record_name} and {plot_name}")
     return 0
 
 

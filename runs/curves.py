@@ -7,16 +7,18 @@ import subprocess
 from pathlib import Path
 
 from measure.record import COMPLETE, commit_label, header_lines
+from measure.variants import variant as variant_named
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "signoff/abeclamp.toml"
-INCLUDE = 'include = "signoff/abeclamp.limits.toml"'
+CONFIG = variant_named().config
+INCLUDE = variant_named().include
 SCRATCH = "build/curves"
 WATCHED = ("circuits", "benches", "layout", "signoff", "measure",
            "runs/*.py", "Makefile")
 
 EXTRACTED = "detector, BigFET and pad cell extracted"
 SCHEMATIC = "every block on its schematic (BigFET as ten rows)"
+UNDRAWN = f"schematic, {SCHEMATIC}, since the variant has no layout yet"
 
 # Rows of the scratch configuration
 # A bench that ignores {vdd} may run at corners of several supplies only
@@ -42,11 +44,17 @@ def row_block(name, figure, unit, about, reason):
             f'reason  = "{reason}"']
 
 
-def scratch_config(name, blocks, root=ROOT):
-    """Write signoff/abeclamp.toml with extra blocks under build/curves."""
-    text = (root / CONFIG).read_text()
-    if INCLUDE not in text.splitlines():
-        raise ValueError(f"the include line of {CONFIG} was not found")
+def view(variant):
+    """Return the View line of a record whose runs follow the configuration."""
+    return EXTRACTED if variant.drawn else UNDRAWN
+
+
+def scratch_config(name, blocks, root=ROOT, variant=None):
+    """Write the variant's configuration with extra blocks under build/curves."""
+    variant = variant or variant_named()
+    text = (root / variant.config).read_text()
+    if variant.include not in text.splitlines():
+        raise ValueError(f"the include line of {variant.config} was not found")
     lines = [text.rstrip("\n"), "",
              "# " + "-" * 78,
              "# Added for the curves, scratch copy",

@@ -9,9 +9,12 @@ import pytest
 
 from measure.record import read_tables
 from measure.simlines import parse_runs
+from measure.variants import corner_entry, limits_data, variant
 from runs import cdomain_sweep, curves, standby_temp, tlp_iv
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+LIMITS33 = limits_data(CASES / "limits_variant.toml")
 GOOD_IV = (CASES / "sim_tlp_iv_good.log").read_text()
 GOOD_STANDBY = (CASES / "sim_standby_good.log").read_text()
 LIMITS = CASES / "limits_corners.toml"
@@ -225,3 +228,137 @@ def test_missing_value_or_error_fails():
 def test_cut_output_fails():
     assert not curves.only_rows_missed(MISSED.rsplit("Not a sign-off", 1)[0], 1)
     assert not curves.only_rows_missed("", 1)
+
+
+# ------------------------------------------------------------------------------
+# Variants of the curves
+# ------------------------------------------------------------------------------
+
+MACRO = variant()
+MACRO33 = variant("abeclamp33")
+GOOD_STANDBY33 = (CASES / "sim_standby33_good.log").read_text()
+
+
+def variant_root(tmp_path, vrail="5.5"):
+    """A project root holding the 3.3 V deck and the typed limits."""
+    (tmp_path / "benches/abeclamp33").mkdir(parents=True)
+    (tmp_path / "signoff").mkdir()
+    deck = (ROOT / MACRO33.deck("tlp_iv")).read_text()
+    deck = deck.replace(".param vrail = 5.5", f".param vrail = {vrail}")
+    (tmp_path / MACRO33.deck("tlp_iv")).write_text(deck)
+    (tmp_path / MACRO33.limits).write_text(
+        (CASES / "limits_variant.toml").read_text())
+    return tmp_path
+
+
+def test_view_follows_the_layout():
+    assert curves.view(MACRO) == curves.EXTRACTED
+    assert curves.view(MACRO33) == curves.UNDRAWN
+    assert curves.UNDRAWN.startswith("schematic, every block on its schematic")
+
+
+def test_scratch_config_of_the_variant(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / MACRO33.config).write_text(MACRO33.include + "\n")
+    path = curves.scratch_config("test.toml", [], root=tmp_path,
+                                 variant=MACRO33)
+    assert (tmp_path / path).read_text().startswith(MACRO33.include + "\n")
+    (tmp_path / MACRO33.config).write_text(MACRO.include + "\n")
+    with pytest.raises(ValueError, match="abeclamp33.toml"):
+        curves.scratch_config("test.toml", [], root=tmp_path, variant=MACRO33)
+
+
+def test_iv_notes_of_the_variant(tmp_path):
+    text = " ".join(tlp_iv.notes(MACRO33, variant_root(tmp_path))[0])
+    assert "(benches/abeclamp33/tlp_iv.sp)" in text
+    assert "plus 5.5 V in the first pass" in text
+    assert "limit is 7.0 V at 1 A" in text
+    assert "asks for 7.8 V at 2 A" in text
+
+
+def test_iv_notes_follow_the_deck(tmp_path):
+    text = " ".join(tlp_iv.notes(MACRO33, variant_root(tmp_path, "6"))[0])
+    assert "plus 6.0 V in the first pass" in text
+
+
+def test_iv_notes_of_both_variants_from_the_locked_files():
+    text = " ".join(tlp_iv.notes(MACRO)[0])
+    assert "plus 3.5 V" in text and "4.0 V at 1 A" in text
+    assert "4.5 V at 2 A" in text and "(benches/tlp_iv.sp)" in text
+    text = " ".join(tlp_iv.notes(MACRO33)[0])
+    assert "plus 5.5 V" in text and "7.0 V at 1 A" in text
+    assert "7.8 V at 2 A" in text
+
+
+def test_iv_notes_without_level_raise(tmp_path):
+    root = variant_root(tmp_path)
+    deck = root / MACRO33.deck("tlp_iv")
+    deck.write_text(deck.read_text().replace(".param vrail = 5.5", ""))
+    with pytest.raises(ValueError, match="vrail"):
+        tlp_iv.notes(MACRO33, root)
+
+
+def test_unknown_variant_fails_before_any_run(capsys):
+    assert tlp_iv.main(["--variant", "abeclamp18"]) == 1
+    assert standby_temp.main(["--variant", "abeclamp18"]) == 1
+    assert "unknown variant" in capsys.readouterr().err
+
+
+def test_views_of_each_variant():
+    assert standby_temp.views_of(MACRO) == ("extracted", "schematic")
+    assert standby_temp.views_of(MACRO33) == ("schematic",)
+
+
+def test_gmin_current_of_the_variant():
+    assert standby_temp.gmin_na("schematic", 3.3) == pytest.approx(0.033)
+    assert standby_temp.gmin_na("schematic", 3.6) == pytest.approx(0.036)
+
+
+def test_corner_and_limit_text():
+    assert standby_temp.corner_text(corner_entry(LIMITS33, "tt")) == \
+        "tt (3.30 V)"
+    assert standby_temp.corner_text(corner_entry(LIMITS33, "ff_hot")) == \
+        "ff_hot (ff, 3.60 V, resistors and capacitors low)"
+    assert standby_temp.limit_text(LIMITS33, "leakage_typical") == \
+        "200 nA at tt, 3.3 V, 27 C"
+    assert standby_temp.limit_text(LIMITS33, "leakage_hot") == \
+        "5 uA at ff, 3.6 V, 85 C"
+    with pytest.raises(ValueError):
+        standby_temp.limit_text(LIMITS33, "leakage_both")
+
+
+def test_current_text_units():
+    assert standby_temp.current_text(200.0) == "200 nA"
+    assert standby_temp.current_text(5000.0) == "5 uA"
+    assert standby_temp.current_text(999.0) == "999 nA"
+
+
+def test_standby_notes_of_each_view():
+    drawn = " ".join(" ".join(lines) for lines in standby_temp.notes(MACRO))
+    assert "1.8 nA at 1.8 V and 1.98 nA at 1.98 V" in drawn
+    assert "(18 pA at 1.8 V)" in drawn
+    assert "200 nA at tt, 1.8 V, 27 C and 5 uA at ff, 1.98 V, 85 C" in drawn
+    schematic = " ".join(" ".join(lines)
+                         for lines in standby_temp.notes(MACRO33))
+    assert "33 pA at 3.3 V and 36 pA at 3.6 V" in schematic
+    assert "(benches/abeclamp33/leakage.sp)" in schematic
+    assert "tt (3.30 V) and ff_hot (ff, 3.60 V" in schematic
+    assert "extracted BigFET is one device" not in schematic
+
+
+def test_standby_tables_of_the_schematic_alone(tmp_path):
+    tables = complete_record(standby_temp.tables(
+        [GOOD_STANDBY33], {"tt": 3.3, "ff_hot": 3.6}, ("tt", "ff_hot"),
+        (85.0, -40.0), views=("schematic",)), tmp_path)
+    assert sorted(tables) == ["ff_hot_schematic", "tt_schematic"]
+    assert list(tables["ff_hot_schematic"]["supply_na"]) == [0.2056, 11.166]
+    assert tables["tt_schematic"]["gmin_na"][0] == pytest.approx(0.033)
+    assert tables["ff_hot_schematic"]["less_gmin_na"][1] == \
+        pytest.approx(11.13)
+
+
+def test_standby_tables_of_the_schematic_count_outputs():
+    with pytest.raises(ValueError, match="2 outputs for 1 views"):
+        standby_temp.tables([GOOD_STANDBY33, GOOD_STANDBY33],
+                            {"tt": 3.3, "ff_hot": 3.6}, ("tt", "ff_hot"),
+                            (85.0, -40.0), views=("schematic",))

@@ -2,11 +2,14 @@
 # test_kit_comparison.py  Checks of the kit clamp comparison
 # ==============================================================================
 
+import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from measure import kit_comparison as comparison
+from measure.variants import variant
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -249,3 +252,155 @@ def test_plot_written(tmp_path):
     path = tmp_path / "plot.png"
     comparison.plot(table(), CORNERS, blocks, "caption", path)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# ------------------------------------------------------------------------------
+# 3.3 V variant beside the kit's hvclamp
+# ------------------------------------------------------------------------------
+
+HV_CELL = "sky130_fd_io__top_hvclamp"
+TABLES = ROOT / comparison.KIT_TABLES
+PAIRING33 = comparison.pairing_of(variant("abeclamp33"),
+                                  comparison.kit_table(TABLES, "abeclamp33"))
+
+
+def write_cell(path, name, width, height):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    cell.shapes(layout.layer(68, 20)).insert(db.DBox(0, 0, width, height))
+    layout.write(str(path))
+    return path
+
+
+def test_kit_tables_of_both_variants():
+    lv = comparison.kit_table(TABLES, "abeclamp")
+    hv = comparison.kit_table(TABLES, "abeclamp33")
+    assert lv["kit_cell"] == comparison.KIT_CELL
+    assert hv["kit_cell"] == HV_CELL
+    for table in (lv, hv):
+        for bench in table["bench"]:
+            assert (ROOT / bench["deck"]).is_file()
+    assert all(bench["deck"].startswith("benches/abeclamp33/")
+               for bench in hv["bench"])
+
+
+@pytest.mark.parametrize("name, message", [("abeclamp33", "kit_tlp_1a"),
+                                           ("abeclamp", "kit_cell"),
+                                           ("abeclamp18", "no table")])
+def test_kit_table_incomplete_fails(name, message):
+    with pytest.raises(ValueError, match=message):
+        comparison.kit_table(CASES / "kit_tables_missing_bench.toml", name)
+
+
+@pytest.mark.parametrize("value, text", [
+    (True, "true"), (False, "false"), (100, "100"), (7.0, "7.0"),
+    (1e-12, "1e-12"), ('say "V"', '"say \\"V\\""'),
+    (["supply_na"], '["supply_na"]'),
+    ({"cdomain": [1e-12, 1e-9]}, "{cdomain = [1e-12, 1e-09]}"),
+])
+def test_toml_values(value, text):
+    assert comparison.toml_value(value) == text
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), (1, 2)])
+def test_toml_value_without_form_fails(value):
+    with pytest.raises(ValueError):
+        comparison.toml_value(value)
+
+
+@pytest.mark.parametrize("name", ["abeclamp", "abeclamp33"])
+def test_config_blocks_read_back(name):
+    table = comparison.kit_table(TABLES, name)
+    data = tomllib.loads(comparison.config_blocks(table))
+    assert data == {"bench": table["bench"], "spec": table["spec"]}
+
+
+def test_pairing_of_the_variant():
+    assert PAIRING33.kit_cell == HV_CELL
+    assert PAIRING33.kit_label == "kit hvclamp"
+    assert not PAIRING33.drawn
+    assert PAIRING33.limits == "signoff/abeclamp33.limits.toml"
+    assert "abeclamp33_bigfet" in PAIRING33.cells
+    assert all(cell.startswith("abeclamp33_") for cell in PAIRING33.cells)
+
+
+def test_rows_of_the_variant_limits():
+    rows = comparison.read_rows(ROOT / PAIRING33.limits)
+    for figure in comparison.FIGURES:
+        for name in figure.rows:
+            assert name in rows
+    assert rows["rail_1a"].maximum == 7.0
+    assert rows["leakage_typical"].corners == ("tt",)
+
+
+def test_table_names_the_variant():
+    header = comparison.format_table(table(), PAIRING33).splitlines()[0]
+    assert "abeclamp33" in header and "kit/abeclamp33" in header
+
+
+def test_undrawn_variant_has_no_area(tmp_path):
+    gds = write_cell(tmp_path / "kit.gds", HV_CELL, 7.5, 20.0)
+    blocks = comparison.block_areas(tmp_path / "nothing", gds, PAIRING33)
+    assert blocks == [(HV_CELL, pytest.approx(7.5), pytest.approx(20.0),
+                       pytest.approx(150.0), f"kit GDS, {comparison.KIT_GDS}")]
+    text = comparison.format_areas(blocks, PAIRING33)
+    assert "all blocks" not in text
+    assert any(line.startswith(HV_CELL) and "150" in line
+               for line in text.splitlines())
+
+
+def test_drawn_variant_needs_its_layout(tmp_path):
+    gds = write_cell(tmp_path / "kit.gds", comparison.KIT_CELL, 4.0, 20.0)
+    with pytest.raises(RuntimeError):
+        comparison.block_areas(tmp_path / "nothing", gds)
+
+
+def test_kit_cell_missing_from_its_gds_fails(tmp_path):
+    gds = write_cell(tmp_path / "kit.gds", comparison.KIT_CELL, 4.0, 20.0)
+    with pytest.raises(ValueError, match=HV_CELL):
+        comparison.block_areas(tmp_path, gds, PAIRING33)
+
+
+def test_variant_record_says_schematic_and_no_area():
+    blocks = [(HV_CELL, 75.0, 200.0, 15000.0, "kit")]
+    text = comparison.format_record(["title"], [("abeclamp33", "schematic")],
+                                    table(), blocks, [], PAIRING33)
+    flat = " ".join(text.split())
+    assert "abeclamp33 is not drawn yet, so every one of its blocks is " \
+           "simulated on its schematic" in flat
+    assert "read from signoff/abeclamp33.limits.toml" in flat
+    assert "estimates in circuits/abeclamp33.sp" in flat
+    assert "it has no area to set beside the kit clamp's" in flat
+    assert "all blocks" not in text
+    assert "abeclamp33 meets every row compared" in text
+    assert "The kit clamp misses poweron_current" in text
+
+
+def test_drawn_record_keeps_its_text():
+    blocks = [("abeclamp_detector", 10.0, 5.0, 50.0, "drawn"),
+              (comparison.KIT_CELL, 3.0, 30.0, 90.0, "kit")]
+    flat = " ".join(comparison.format_record(
+        ["title"], [("abeclamp", "extracted")], table(), blocks, []).split())
+    assert "Areas are the bounding boxes of the drawn cells." in flat
+    assert "read from signoff/abeclamp.limits.toml" in flat
+    assert "not drawn" not in flat
+
+
+def test_hv_cell_kept():
+    deck = f".SUBCKT {HV_CELL} drn_hvc ogc_hvc src_bdy_hvc\n"
+    comparison.kit_kept(deck, HV_CELL)
+    with pytest.raises(ValueError, match=HV_CELL):
+        comparison.kit_kept(deck.replace("hvclamp", "lvclamp"), HV_CELL)
+
+
+def test_variant_plot_written(tmp_path):
+    path = tmp_path / "plot.png"
+    comparison.plot(table(), CORNERS, [(HV_CELL, 75.0, 200.0, 15000.0, "kit")],
+                    "caption", path, PAIRING33)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_unknown_variant_fails(capsys):
+    assert comparison.main(["--variant", "abeclamp18"]) == 1
+    assert "unknown variant" in capsys.readouterr().err

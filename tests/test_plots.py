@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure.record import read_tables
+from measure.variants import variant
 from runs import plot_cdomain_sweep, plot_standby_temp, plot_tlp_iv
 from runs.plotting import footnote, load
 
@@ -120,3 +121,94 @@ def test_standby_floor_differing_raises():
     tables = {"tt_extracted": {"gmin_na": np.array([1.8, 1.98])}}
     with pytest.raises(ValueError):
         plot_standby_temp.gmin_floor(tables, "tt")
+
+
+# ------------------------------------------------------------------------------
+# Plots of the 3.3 V variant
+# ------------------------------------------------------------------------------
+
+VARIANT_SCRIPTS = {"plot_tlp_iv": "record_tlp_iv33.txt",
+                   "plot_standby_temp": "record_standby_temp33.txt"}
+IV33 = read_tables((CASES / "record_tlp_iv33.txt").read_text())
+STANDBY33 = read_tables((CASES / "record_standby_temp33.txt").read_text())
+
+
+def run_variant_plot(script, variant_name, record, png):
+    return subprocess.run([sys.executable, str(ROOT / "runs" / f"{script}.py"),
+                           "--variant", variant_name, str(record), str(png)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("script", VARIANT_SCRIPTS)
+def test_variant_plot_written(script, tmp_path):
+    png = tmp_path / "plot.png"
+    result = run_variant_plot(script, "abeclamp33",
+                              CASES / VARIANT_SCRIPTS[script], png)
+    assert result.returncode == 0, result.stderr
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < LARGEST_PNG
+
+
+@pytest.mark.parametrize("script", VARIANT_SCRIPTS)
+def test_variant_plot_of_unknown_variant_fails(script, tmp_path):
+    png = tmp_path / "plot.png"
+    result = run_variant_plot(script, "abeclamp18",
+                              CASES / VARIANT_SCRIPTS[script], png)
+    assert result.returncode != 0
+    assert "unknown variant" in result.stderr
+    assert not png.exists()
+
+
+def test_schematic_record_lacks_the_drawn_views(tmp_path):
+    png = tmp_path / "plot.png"
+    result = run_variant_plot("plot_standby_temp", "abeclamp",
+                              CASES / "record_standby_temp33.txt", png)
+    assert result.returncode != 0
+    assert "tt_extracted" in result.stderr
+    assert not png.exists()
+
+
+def test_iv_limits_of_each_variant():
+    assert plot_tlp_iv.limits(variant()) == ((4.0, 1.0), (4.5, 2.0))
+    assert plot_tlp_iv.limits(variant("abeclamp33")) == ((7.0, 1.0),
+                                                         (7.8, 2.0))
+
+
+def test_rail_axis_covers_curves_and_stretch():
+    assert plot_tlp_iv.rail_axis(IV, 4.5) == (2.5, 5.0)
+    assert plot_tlp_iv.rail_axis(IV33, 7.8) == (3.5, 8.5)
+    assert plot_tlp_iv.rail_axis(IV33, 6.0) == (3.5, 7.0)
+
+
+def test_variant_iv_curve():
+    rail, current = plot_tlp_iv.curve(IV33, "ss_hot")
+    assert list(rail) == [4.3495, 4.8613, 6.3264]
+    assert plot_tlp_iv.rail_at(IV33, "ff_hot", 1.0) == 4.7272
+
+
+def test_standby_settings_of_the_variant():
+    supplies, labels, limits = plot_standby_temp.settings(variant("abeclamp33"))
+    assert supplies == {"tt": 3.3, "ff_hot": 3.6}
+    assert labels == {"tt": "tt, 3.30 V", "ff_hot": "ff, 3.60 V"}
+    assert limits == [("tt", 27.0, 200.0), ("ff_hot", 85.0, 5000.0)]
+    supplies, labels, limits = plot_standby_temp.settings(variant())
+    assert labels == {"tt": "tt, 1.80 V", "ff_hot": "ff, 1.98 V"}
+
+
+def test_standby_floor_of_the_schematic_rows():
+    assert plot_standby_temp.floor_view(variant("abeclamp33")) == "schematic"
+    assert plot_standby_temp.floor_view(variant()) == "extracted"
+    assert plot_standby_temp.gmin_floor(STANDBY33, "tt", "schematic") == \
+        pytest.approx(0.033)
+    assert plot_standby_temp.gmin_floor(STANDBY33, "ff_hot", "schematic") == \
+        pytest.approx(0.036)
+    temp, current = plot_standby_temp.series(STANDBY33, "tt", "schematic")
+    assert list(temp) == [-40.0, 27.0, 85.0]
+    assert list(current) == [0.2198, 0.3839, 4.8817]
+
+
+def test_standby_plot_notes():
+    drawn, = plot_standby_temp.notes(variant(), 1.8)
+    assert "about 1.8 nA at 1.8 V" in drawn
+    schematic, = plot_standby_temp.notes(variant("abeclamp33"), 3.3)
+    assert "33 pA at 3.3 V" in schematic and "not drawn" in schematic

@@ -211,6 +211,11 @@ commit, and draws its picture under doc/ from that record.
 | `make pad-substrate` | runs/pad_substrate.txt, substrate current of the up diode's PNP under the pad zap | under 1 min |
 | `make rail` | runs/rail_of_twenty.txt, twenty models on a bus, and three extracted clamps | about 1 min |
 
+`make tlp-iv`, `make standby-temp` and `make kit-comparison` take
+`VARIANT=abeclamp33` for the 3.3 V variant, which is simulated on its
+schematic and compared with the kit's sky130_fd_io__top_hvclamp. Its records
+and pictures carry the suffix 33 (runs/tlp_iv33.txt, doc/tlp_iv33.png).
+
 While designing, one bench runs at one corner with
 `signoff sim signoff/abeclamp.toml BENCH --corner tt`.
 
