@@ -2,9 +2,9 @@
 .. datasheet.rst  Datasheet of the abeclamp rail clamp macro
 .. ==============================================================================
 
-==================================================
-abeclamp, power-rail ESD clamp for 1.8 V on SKY130
-==================================================
+=================================================================
+abeclamp, power-rail ESD clamp for 1.8 V and 3.3 V on SKY130
+=================================================================
 
 1 Description
 =============
@@ -37,6 +37,10 @@ Microelectronics Reliability, 2012, section 2).
 The kit's RC-triggered clamp, sky130_fd_io__top_lvclamp, holds the rail lower
 at 1 A, but stays on for about a microsecond after a 2 ns power-on edge and
 draws about 0.4 A there (section 8).
+
+Sections 1 to 10 describe the 1.8 V macro. Its 3.3 V variant, abeclamp33,
+is the same circuit on g5v0d10v5 devices with five diode stages, signed
+off on its schematic, and is described in section 11.
 
 2 Block diagram
 ===============
@@ -806,3 +810,448 @@ n-well ring on VDD round the down diode collects the electrons of a
 negative zap. Neither ring is simulated: ngspice's diode models show
 neither path and extraction is capacitance only.
 
+11 The 3.3 V variant, abeclamp33
+================================
+
+11.1 Description
+----------------
+
+abeclamp33 is the same clamp for a 3.3 V analog domain, rated from 3.0 to
+3.6 V and from -40 to 85 C, built on g5v0d10v5 devices. It holds the rail
+at 5.7 V or less while it sinks a 1 A, 100 ns TLP, stays off on a 2 ns
+power-on edge to 3.6 V, releases within 300 ns after a 5.5 V glitch ends,
+and draws under 12 nA in standby at 3.6 V, 85 C. The BigFET is a 5000 um
+pfet_g5v0d10v5 at its 0.5 um minimum length, and the string has five
+isolated-NPN stages, one device a stage, so that the holding voltage stays
+above the greatest supply at every corner (4.26 V at ff, 85 C with high
+passives, up to 5.47 V at ss, -40 C). The variant is designed and signed
+off on its schematic. Its blocks are not drawn yet, so the BigFET's
+straps and the up diode's contacts are estimated wire loads (section
+11.2).
+
+The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, holds the
+rail lower at 1 A but stays on for a microsecond after a 2 ns power-on
+edge (section 11.7).
+
+11.2 Parts
+----------
+
+The variant has the seven subcircuits of the 1.8 V macro under the names
+abeclamp33_coupling, abeclamp33_feedback, abeclamp33_diodes,
+abeclamp33_detector, abeclamp33_bigfet, abeclamp33_pad and abeclamp33,
+with the same ports. Its parts are listed below.
+
+========================  ====================================================
+Part                      Device and size
+========================  ====================================================
+Rn                        res_high_po, 0.35 x 2.8 um, 2.64 kOhm at typical
+Ct                        MIM capacitor (cap_mim_m3_1), 50 x 50 um, about 5 pF
+Mp                        pfet_g5v0d10v5, 200 / 0.5 um, 20 fingers
+Mn                        nfet_g5v0d10v5, 20 / 0.5 um, 2 fingers
+Rp                        res_high_po, 0.35 x 150 um, about 150 kOhm
+Mi                        nfet_g5v0d10v5, 20 / 0.5 um, 4 fingers, gate on B
+Ri                        res_high_po, 0.35 x 8 um, VDD to F
+Cf                        MIM capacitor (cap_mim_m3_2), 50 x 50 um, F to A
+D1 to D5                  one npn_05v5_W1p00L2p00 a stage, diode-connected
+BigFET                    pfet_g5v0d10v5, 5000 / 0.5 um, ten rows of 100
+                          fingers
+Pad diodes and Rsec       as the 1.8 V pad cell (section 2)
+Msw                       pfet_g5v0d10v5, 4 / 0.5 um, gate on node A
+BigFET straps             0.108 Ohm (VDD side), 0.100 Ohm (VSS side),
+                          estimated
+Pad diode contacts        0.542 Ohm on PAD, estimated
+========================  ====================================================
+
+The strap loads are the drawn 1.8 V array's figures at the kit's high
+values, raised by a tenth for the longer fingers, and the pad contacts are
+the drawn 1.8 V pad cell's, whose diodes are the same. The junction areas
+and perimeters of every MOS device follow the 1.8 V array's strip widths.
+Every device is within its rating in standby at 3.6 V: the g5v0d10v5
+gates and drains hold 5.5 V and 10.5 V, the NPNs and the pad diodes are
+5.5 V devices, and the leakage testbench shows node A within 10 uV of VDD,
+node B within 0.4 mV of VSS and K, the top of the string, at 1.7 to 2.1 V,
+so no junction of the string is forward-biased.
+
+11.3 Operating conditions
+-------------------------
+
+The variant is rated for the conditions below. Every figure of section 11.4
+is held at the five corners in the second table.
+
+================================  =========  =========  ======
+Condition                         Least      Greatest   Unit
+================================  =========  =========  ======
+Supply VDD                        3.0        3.6        V
+Temperature                       -40        85         C
+Domain capacitance on VDD         1 pF       1 nF       (section 11.8)
+Supply ramp at power-on           2 ns       any        0 to 3.6 V
+================================  =========  =========  ======
+
+The sign-off corners are listed below. The fifth is the crossing of fast
+transistors with high passives, which gives the slowest node A with the
+strongest BigFET, and is held as a corner as in the 1.8 V macro.
+
+============  =======  ======  ============  ===================
+Corner        Process  VDD     Temperature   Resistors, MIM
+============  =======  ======  ============  ===================
+tt            tt       3.30 V  27 C          typical
+ss_cold       ss       3.00 V  -40 C         high
+ss_hot        ss       3.00 V  85 C          high
+ff_hot        ff       3.60 V  85 C          low
+ff_hot_phi    ff       3.60 V  85 C          high
+============  =======  ======  ============  ===================
+
+11.4 Electrical characteristics
+-------------------------------
+
+The table below lists every row of the variant's locked limits, the rows
+that the design adds, and the model's rows. Figures are from ``signoff run
+signoff/abeclamp33.toml`` at commit 254fb88, with every block on its
+schematic. The worst figure over the five corners is given with its corner.
+The locked limits carry each 1.8 V row over at the ratio of the greatest
+supplies, rounded toward the stricter side. The holding pulse into 1 pF is
+18 V from 50 Ohm, because the BigFET takes a 10 V pulse's current on the
+coupled drive alone near 3.2 V at ss, -40 C, and the rail then climbs to
+the holding voltage only as node A recovers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 8 16 16
+
+   * - Characteristic
+     - Limit
+     - Worst
+     - Unit
+     - Corner
+     - View
+   * - Rail at a 1 A, 100 ns TLP on VDD
+     - at most 7.0
+     - 5.695
+     - V
+     - ss_cold
+     - schematic
+   * - Rail at a 1 A TLP from PAD to VSS, typical
+     - at most 7.0
+     - 5.194
+     - V
+     - tt
+     - schematic
+   * - Rail at a 1 A TLP from PAD to VSS, every corner
+     - at most 7.0
+     - 5.695
+     - V
+     - ss_cold
+     - schematic
+   * - Holding voltage, ff, 85 C
+     - at least 3.85
+     - 4.333
+     - V
+     - ff_hot
+     - schematic
+   * - Holding voltage, 10 mismatch samples, ff, 85 C
+     - at least 3.85
+     - 4.325
+     - V
+     - ff_hot
+     - schematic
+   * - Clamp stays on: least current over mean, 10 to 95 ns
+     - at least 0.5
+     - 0.616
+     -
+     - ss_cold, 1 nF
+     - schematic
+   * - Holding loop settled: rail peak to peak, 30 to 90 ns
+     - at most 5
+     - 2.85
+     - %
+     - ff_hot_phi, 1 nF
+     - schematic
+   * - Supply current from 100 ns after a 2 ns power-on to 3.6 V
+     - at most 100
+     - 31.9
+     - uA
+     - ff_hot_phi
+     - schematic
+   * - Supply current from 300 ns after a 5.5 V, 50 ns glitch on 3.6 V
+     - at most 10
+     - 3.10
+     - uA
+     - ff_hot_phi, 1 nF
+     - schematic
+   * - Standby current at 3.3 V, tt, 27 C
+     - at most 200
+     - 0.384
+     - nA
+     - tt
+     - schematic
+   * - Standby current at 3.6 V, ff, 85 C
+     - at most 5000
+     - 11.2
+     - nA
+     - ff_hot
+     - schematic
+   * - Model against transistors, rail at 1 A
+     - at most 10
+     - 1.41
+     - %
+     - ss_hot
+     - model and schematic
+   * - Rail at a 2 A TLP (stretch)
+     - at most 7.8
+     - 6.327
+     - V
+     - ss_hot
+     - schematic
+   * - Pad gate above the rail, 1 A from PAD (stretch)
+     - at most 0.7
+     - 0.293
+     - V
+     - ss_hot
+     - schematic
+   * - Rail within 1 % of the holding voltage, 18 V into 1 pF (own row)
+     - at most 30
+     - 26.2
+     - ns
+     - ss_cold
+     - schematic
+   * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
+     - at most 330
+     - 57.8
+     - mV
+     - ff_hot_phi
+     - schematic
+   * - Model's fitted holding voltage, ff, 85 C (own row)
+     - at least 3.85
+     - 4.156
+     - V
+     - ff_hot
+     - model
+   * - Holding-loop phase margin, 1 pF, 1 nF and 10 nF (own row)
+     - at least 45
+     - 51.0
+     - deg
+     - ss_cold, 10 nF
+     - schematic
+   * - Rail peak, first 10 ns of a 1 A TLP with 0.2 ns edges (own row)
+     - at most 8.0
+     - 6.276
+     - V
+     - ss_hot
+     - schematic
+   * - Rail peak, first 10 ns of a 2 A TLP with 0.2 ns edges (stretch)
+     - none
+     - 7.541
+     - V
+     - 
+     - schematic
+   * - Pad voltage, 1 A TLP from PAD to VSS (stretch)
+     - none
+     - 7.371
+     - V
+     - 
+     - schematic
+   * - Rail peak to peak on 10 nF, from the rail's reach (stretch)
+     - at most 5
+     - 8.24
+     - %
+     - ss_hot, 10 nF, missed
+     - schematic
+   * - Clamp on ratio on 10 nF, from the rail's reach (stretch)
+     - at least 0.8
+     - 0.163
+     -
+     - ss_cold, 10 nF, missed
+     - schematic
+
+The fast-edge peak is held to 8.0 V, the transient stress that the thick
+gate oxide of the BigFET, Mn and the protected domain stands for a few
+nanoseconds, as the 1.8 V macro holds its thin oxide to 5.0 V. The pad
+voltage is printed without a limit. At 1 A the rail alone is above the
+5.5 V operating rating of the pad's down diode, which then stands reverse
+biased at up to 7.4 V for the pulse, below the kit model's breakdown of
+about 12.7 V. The two 10 nF rows miss and stand on signoff/pending, which
+is why the variant is rated for 1 nF (section 11.8).
+
+Other figures from the same run are listed below.
+
+================================================================  ==============  ======
+Figure                                                            tt              Unit
+================================================================  ==============  ======
+Holding voltage, 1 pF (4.26 to 5.47 V over the corners)           4.874           V
+Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      5.98            V
+Rail peak over the first 10 ns, worst (ss_hot)                    6.16            V
+Node A during the 1 A pulse (30 to 90 ns)                         1.55            V
+Coupling gain at 50 MHz (0.346 to 0.401 over the corners)         0.390
+Node A time constant, Rn times its capacitance (21.7 to 32.5 ns)  25.8            ns
+Holding-loop crossover, 1 pF / 1 nF / 10 nF                       49 / 32 / 11    MHz
+Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    78 / 74 / 60    deg
+Holding-loop gain at low frequency (11.2 to 13.9 dB)              12.8            dB
+Clamp peak during the glitch, 1 pF / 1 nF                         840 / 884       mA
+Clamp peak during the 2 ns power-on edge (209 to 253 mA)          214             mA
+Power-on charge, first 100 ns of the edge (2.05 to 3.85 nC)       2.08            nC
+Pad voltage at 1 A from PAD                                       6.75            V
+================================================================  ==============  ======
+
+The power-on edge to 3.6 V couples 60 % of itself into the BigFET's drive,
+so the clamp draws about 0.2 A for a few nanoseconds and about 2 to 4 nC
+in all. It never latches, because the rail stays below the holding
+voltage.
+
+11.5 Planted faults
+-------------------
+
+Three planted faults of the variant's configuration are caught in every
+sign-off run, as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 44 32
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - rn33_tenfold
+     - Rn drawn 71 um long instead of 2.8 um, about ten times its resistance
+     - poweron_current
+   * - diode33_dropped
+     - the fifth NPN left out and the fourth wired to B
+     - holding_voltage, 3.74 V at ff_hot
+   * - diode33_dropped_model
+     - the same slip
+     - model_holding_voltage
+
+With a stage left out the clamp already conducts at 3.6 V, ff, 85 C, so
+the model fit takes its coupling step from below the fitted holding
+voltage (section 11.6).
+
+11.6 Behavioural model
+----------------------
+
+The model of section 7 is fitted to the variant by the same command
+testbench (``python3 models/model_check.py abeclamp33``), on its
+schematics, at each corner. Its coupling step starts at the corner supply
+or 0.5 V below the fitted holding voltage, whichever is lower, so that a
+clamp that conducts at its own supply still has a resting state to step
+from. The fitted parameters from the run of section 11.4 are listed below.
+
+=============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
+Corner         G      τ (ns)  C_in    Leak    V_h     R_on     V_fet   R_fet    Rail,   Rail,   Error
+                              (pF)    (nA)    (V)     (Ohm)    (V)     (Ohm)    trans.  model   (%)
+=============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
+tt             0.420  34.7    3.74    1.08    4.742   0.470    3.767   1.085    5.194   5.227   0.64
+ss_cold        0.428  41.2    4.07    0.73    5.345   0.385    5.363   0.330    5.695   5.758   1.09
+ss_hot         0.392  40.6    3.85    2.87    4.287   0.606    2.737   1.795    4.862   4.931   1.41
+ff_hot         0.431  29.5    3.49    11.80   4.156   0.609    2.722   1.622    4.727   4.793   1.38
+ff_hot_phi     0.390  43.7    3.59    11.78   4.100   0.547    2.553   1.677    4.618   4.674   1.20
+=============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
+
+The model's rail is within 1.5 % of the transistors' at every corner. The
+step fit gives a coupling gain 0.02 to 0.04 above the 50 MHz figure of
+section 11.4, which is computed from the capacitances alone, and the model
+uses the fitted one.
+
+11.7 Curves and the kit's 3.3 V clamp
+-------------------------------------
+
+The TLP I-V curve below is from ``make tlp-iv VARIANT=abeclamp33``
+(runs/tlp_iv33.txt, commit bfb43f9), with every block on its schematic.
+Each point is a 100 ns TLP with 2 ns edges from 50 Ohm, its current set in
+two passes. The rail follows the holding line from 4.2 to 4.8 V at 0.1 A
+to 4.7 to 5.2 V at 1 A and reaches 5.9 to 6.3 V at 2 A, under the 7.8 V
+stretch limit. The peak over the first 10 ns is 7.4 V at worst at 2 A
+(ss_hot).
+
+.. image:: tlp_iv33.png
+
+The standby current against temperature below is from ``make standby-temp
+VARIANT=abeclamp33`` (runs/standby_temp33.txt, commit bfb43f9). It rises
+from 0.2 nA at -40 C to 4.9 nA at tt and 11.2 nA at ff, 3.6 V, at 85 C,
+of which the minimum conductance across the ten BigFET rows' junctions is
+33 to 36 pA.
+
+.. image:: standby_temp33.png
+
+The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, was run on
+the same stimuli by ``make kit-comparison VARIANT=abeclamp33``
+(runs/kit_clamp_comparison33.txt, commit bfb43f9) at the five corners,
+instantiated from the kit's own netlist. abeclamp33 runs on its
+schematics, the kit clamp alone. The table below gives the range of each
+figure over the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 18 24
+
+   * - Figure
+     - abeclamp33
+     - kit clamp
+     - Limit
+   * - Standby current, tt, 3.3 V
+     - 0.38 nA
+     - 1.85 nA
+     - 200 nA, both met
+   * - Standby current, ff, 3.6 V, 85 C
+     - 11.2 nA
+     - 80.8 nA
+     - 5 uA, both met
+   * - Supply current from 100 ns after a 2 ns power-on to 3.6 V
+     - 15.2 to 31.9 uA
+     - 613 to 712 mA
+     - 100 uA, kit missed at every corner
+   * - Clamp peak during the power-on edge
+     - 209 to 253 mA
+     - 614 to 712 mA
+     -
+   * - Supply current from 300 ns after the glitch, 1 pF and 1 nF
+     - 0.55 to 3.10 uA
+     - 0.05 to 0.17 uA
+     - 10 uA, both met
+   * - Rail at 1 A, mean of 30 to 90 ns
+     - 4.62 to 5.70 V
+     - 3.57 to 4.10 V
+     - 7.0 V, both met
+   * - Rail peak, 0 to 10 ns of the 1 A pulse
+     - 5.82 to 6.16 V
+     - 3.63 to 4.17 V
+     -
+   * - Area
+     - not drawn
+     - 15000 um2
+     -
+
+.. image:: kit_clamp_comparison33.png
+
+As at 1.8 V, the kit's clamp is fired by its RC timer on any fast edge, so
+a 2 ns power-on edge to 3.6 V leaves it drawing over 0.6 A a hundred
+nanoseconds later. abeclamp33 draws about 0.2 A for a few nanoseconds and
+never latches. The kit's clamp holds the rail 0.5 to 2.1 V lower at 1 A,
+part of which is the 0.21 Ohm of estimated straps that abeclamp33 carries
+and the kit's netlist leaves out, and it leaks about 7 times more.
+
+11.8 Application notes and limits
+---------------------------------
+
+- The variant is rated for 1 nF of decoupling on the domain, where the
+  locked holding rows hold. With 10 nF the 40 V holding pulse from 50 Ohm
+  reaches the 4.3 to 5.5 V holding voltage only after 50 to 70 ns, and the
+  clamp takes it over late (on ratio 0.16 to 0.21, ripple up to 8.2 %, and
+  37 % at ss, -40 C with low passives). The holding loop itself keeps a
+  phase margin of 51 deg or more at 10 nF at every corner and 47.6 deg
+  at the crossings.
+- Every row of the variant is met at the crossings of its ranges (ss at
+  -40 C with passives low, ff at 85 C at 3.0 V and with passives high, sf
+  and fs at both temperatures), run by ``make crossings VARIANT=abeclamp33``
+  (runs/crossings33.txt, commit bfb43f9). The 1 nF on ratio is 0.52 at
+  worst there (ss_cold_plo) and the 1 pF climb 26.2 ns (ss_cold).
+- The clamp stays off on a supply edge as long as the rail stays below the
+  holding voltage, 4.26 V at worst (ff, 85 C, passives high). A
+  regulator's overshoot on the domain must stay below about 4.2 V.
+- A charge that raises the rail more slowly than the coupled drive can
+  follow is not clamped until the rail is far above the holding voltage,
+  as in the 1.8 V macro, and the variant has no level trigger yet.
+- The variant's blocks are not drawn. Its strap and pad contact loads are
+  estimates (section 11.2), and the drawn detector, BigFET and pad cell,
+  their configurations and a layout fault are later work, listed on
+  signoff/pending.
+- Under a 1 A pad zap the pad reaches 6.1 to 7.4 V, above the 5.5 V
+  operating rating of the down diode for the length of the pulse.

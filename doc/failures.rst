@@ -437,8 +437,8 @@ corner and crossing and at all three domains.
 With Ct at 42 x 42 um the holding pulse into 1 nF reached the holding
 voltage of 5.68 V at ss, -40 C with low passives only at 11 ns, and at
 10 ns the BigFET carried 0.43 of the mean current on the coupled drive
-alone, against the locked 0.5 at ss_cold (runs/crossings33.txt before the
-fix). fs at both temperatures gave 0.49 and 0.50. Ct at 50 x 50 um lowers
+alone, against the locked 0.5 at ss_cold, in the first crossings run,
+whose record was replaced after the fix. fs at both temperatures gave 0.49 and 0.50. Ct at 50 x 50 um lowers
 the coupling gain to 0.35 to 0.40, so the ramp drives the BigFET harder
 before the latch acts. The least on ratio over every corner and crossing
 is now 0.52, and the 1 pF rail, which stalls lower, still reaches the

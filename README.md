@@ -24,6 +24,13 @@ The technique is that of "PMOS-based power-rail ESD clamp circuit with
 adjustable holding voltage controlled by ESD detection circuit" (C.-T. Yeh and
 M.-D. Ker, Microelectronics Reliability, 2012).
 
+abeclamp33 is the same clamp for a 3.3 V domain (3.0 to 3.6 V, -40 to
+85 C) on g5v0d10v5 devices, with five diode stages, so that its holding
+voltage (4.26 V at worst, ff, 85 C) stays above the 3.6 V supply. It is
+signed off on its schematic by signoff/abeclamp33.toml, with its own locked
+limits, and is described in section 11 of the datasheet. Its blocks are
+not drawn yet.
+
 ## 1 Block diagram
 
 ```
@@ -56,6 +63,22 @@ is included by the testbenches.
 | abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down, double guard rings), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A); drawn |
 | abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) and the up diode's contacts on PAD (0.542 Ohm) |
 
+The 3.3 V variant has the same seven cells and ports with the suffix 33
+(abeclamp33_coupling and so on), listed below. Its testbenches under
+benches/abeclamp33/ and the 1.8 V ones under benches/ are short decks that
+place the macro, set the domain's levels (the greatest supply, the glitch,
+the first-pass rail) and include one shared body under benches/common/.
+
+| Cell | Contents |
+|---|---|
+| abeclamp33_coupling | Rn (res_high_po, 2.64 kOhm), Ct (MIM, 50 x 50 um, about 5 pF) |
+| abeclamp33_feedback | Mp (pfet_g5v0d10v5, 200/0.5 um), Mn (nfet_g5v0d10v5, 20/0.5 um), Rp (res_high_po, 150 kOhm), Mi (nfet_g5v0d10v5, 20/0.5 um), Ri (res_high_po, VDD to F), Cf (MIM, 50 x 50 um, F to A) |
+| abeclamp33_diodes | five stages of one diode-connected npn_05v5_W1p00L2p00 |
+| abeclamp33_detector | coupling, feedback and diodes |
+| abeclamp33_bigfet | pfet_g5v0d10v5, ten rows of 100 fingers, 5/0.5 um each |
+| abeclamp33_pad | the 1.8 V pad cell's diodes and Rsec, with Msw as pfet_g5v0d10v5, 4/0.5 um |
+| abeclamp33 | detector, BigFET, pad cell, estimated straps (0.108 and 0.100 Ohm) and pad contacts (0.542 Ohm) |
+
 The strap and contact resistances are printed by layout/abeclamp_bigfet.tcl
 and layout/abeclamp_pad.tcl from their own geometry at the kit's high
 figures (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical). The top level
@@ -64,40 +87,48 @@ worst at the slow corners, which run with high resistance.
 
 ## 2 Results
 
-The table below is spec/table.md of `signoff run signoff/abeclamp.toml` on
-2026-12-24 at commit 3453fad, which ends SIGNOFF OPEN: the one failing item,
-heavy_domain_on, is on signoff/pending. The detector, the BigFET and the pad
-cell are simulated from their extracted netlists (capacitance only, with the
-strap and contact resistances above), with junction areas. Every ESD figure
-is the mean from 30 to 90 ns of the pulse unless the row says otherwise.
-The rows are held at the four corners of the specification and at ff_hot_phi
-(ff, 1.98 V, 85 C, resistors and capacitors high), a crossing added as a
-fifth corner. The last seven rows are the project's own.
+The table below holds every row of the two configurations of kind models,
+from spec/table.md of `signoff run signoff/abeclamp.toml` and `signoff run
+signoff/abeclamp33.toml` on 2026-12-24 at commit 254fb88. The first ends
+SIGNOFF OPEN, because its one failing item, heavy_domain_on, is on
+signoff/pending, and the second ends SIGNOFF PASS. The 1.8 V macro's
+detector, BigFET and pad cell are simulated from their extracted netlists
+(capacitance only, with the strap and contact resistances above), and the
+3.3 V variant from its schematics with estimated straps, both with junction
+areas. The 1.8 V figures are those of the earlier run at commit 3453fad,
+the standby current at ff_hot apart, which moved by 0.1 pA. Every ESD figure is the mean
+from 30 to 90 ns of the pulse unless the row says otherwise. The rows are
+held at the four corners of each specification and at ff_hot_phi (ff, the
+greatest supply, 85 C, resistors and capacitors high), a crossing added as
+a fifth corner. The rows from fast_edge_release on are the project's own,
+and "not held" marks a row that the variant's configuration has and the
+1.8 V one has not.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | at most 4 | 3.3038 | V | tt | 3.3038 | 3.3038 | met |
-| Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | at most 4 | 3.6251 | V | ss_cold | 2.9623 | 3.6251 | met |
-| Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns (extracted) | at most 4 | 3.6252 | V | ss_cold | 2.9623 | 3.6252 | met |
-| Holding voltage, fast process, 85 C (extracted) | at least 2.1 | 2.8023 | V | ff_hot | 2.8023 | 2.8023 | met |
-| Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C (extracted) | at least 0.5 | 0.93275 |  | ss_cold cdomain=1e-09 | 0.93275 | 0.99797 | met |
-| Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | at most 5 | 1.7237 | % | ff_hot_phi cdomain=1e-09 | 0.49522 | 1.7237 | met |
-| Holding voltage over 10 mismatch samples, fast process, 85 C | at least 2.1 | 2.8005 | V | ff_hot sample 7 | 2.8005 | 2.8064 | met |
-| Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns (extracted) | at most 4.5 | 4.288 | V | ss_hot | 3.921 | 4.288 | met (stretch) |
-| Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | at most 0.7 | 0.18613 | V | ss_hot | 0.16296 | 0.18613 | met (stretch) |
-| Supply current from 100 ns after a 2 ns power-on ramp to 1.98 V | at most 100 | 20.176 | uA | ff_hot_phi | 7.9687 | 20.176 | met |
-| Supply current from 300 ns after a 3.0 V, 50 ns glitch on 1.98 V through 4.7 ohm | at most 10 | 1.8254 | uA | ss_cold cdomain=1e-09 | 0.62316 | 1.8254 | met |
-| Standby supply current at 1.8 V, typical, 27 C | at most 200 | 1.9579 | nA | tt | 1.9579 | 1.9579 | met |
-| Standby supply current at 1.98 V, fast process, 85 C | at most 5000 | 5.8833 | nA | ff_hot | 5.8833 | 5.8833 | met |
-| Model against extracted transistors, rail voltage at 1 A | at most 10 | 1.191 | % | ff_hot | 0.1566 | 1.191 | met |
-| Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | at most 180 | 3.0695 | mV | ff_hot_phi | 0.0265 | 3.0695 | met |
-| Holding voltage of the model as fitted to the drawn blocks, fast, 85 C | at least 2.1 | 2.7651 | V | ff_hot | 2.7651 | 2.7651 | met |
-| Phase margin of the holding loop, latched at 0.14 A (1 pF) and 0.74 A (1 nF, 10 nF), opened at the detector's supply | at least 45 | 51.589 | deg | ff_hot cdomain=1e-08 | 51.589 | 113.3 | met |
-| Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | at most 5 | 4.5655 | % | ss_cold cdomain=1e-08 | 2.6156 | 4.5655 | met |
-| Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | at least 0.8 | 0.48413 |  | ss_hot cdomain=1e-08 | 0.48413 | 0.60623 | missed |
-| Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | at most 5 | 4.5864 | V | ff_hot ipulse=1 | 4.2255 | 4.5864 | met |
-| Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | no limit | 6.7158 | V | tt ipulse=2 | 6.4018 | 6.9879 | measured (stretch) |
-| Pad voltage, 1 A TLP from PAD to VSS, with the pad cell's diode contacts as wire loads | at most 5.5 | 5.3005 | V | ss_cold | 4.4004 | 5.3005 | met |
+| Row | Unit | abeclamp limit | abeclamp worst | abeclamp33 limit | abeclamp33 worst |
+|---|---|---|---|---|---|
+| function_typical: Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | V | at most 4 | 3.3038 at tt, met | at most 7 | 5.1937 at tt, met |
+| function_corners: Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | V | at most 4 | 3.6251 at ss_cold, met | at most 7 | 5.6953 at ss_cold, met |
+| rail_1a: Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns | V | at most 4 | 3.6252 at ss_cold, met | at most 7 | 5.6954 at ss_cold, met |
+| holding_voltage: Holding voltage, fast process, 85 C | V | at least 2.1 | 2.8023 at ff_hot, met | at least 3.85 | 4.3334 at ff_hot, met |
+| holding_stays_on: Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C |  | at least 0.5 | 0.93275 at ss_cold cdomain=1e-09, met | at least 0.5 | 0.61572 at ss_cold cdomain=1e-09, met |
+| holding_loop_settled: Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | % | at most 5 | 1.7237 at ff_hot_phi cdomain=1e-09, met | at most 5 | 2.8502 at ff_hot_phi cdomain=1e-09, met |
+| holding_voltage_mismatch: Holding voltage over 10 mismatch samples, fast process, 85 C | V | at least 2.1 | 2.8005 at ff_hot sample 7, met | at least 3.85 | 4.3248 at ff_hot sample 6, met |
+| rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.288 at ss_hot, met (stretch) | at most 7.8 | 6.327 at ss_hot, met (stretch) |
+| pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.18613 at ss_hot, met (stretch) | at most 0.7 | 0.29292 at ss_hot, met (stretch) |
+| poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.176 at ff_hot_phi, met | at most 100 | 31.888 at ff_hot_phi, met |
+| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 1.8254 at ss_cold cdomain=1e-09, met | at most 10 | 3.0966 at ff_hot_phi cdomain=1e-09, met |
+| leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 1.9579 at tt, met | at most 200 | 0.38402 at tt, met |
+| leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 5.8834 at ff_hot, met | at most 5000 | 11.167 at ff_hot, met |
+| model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 1.191 at ff_hot, met | at most 10 | 1.4119 at ss_hot, met |
+| fast_edge_release: Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | mV | at most 180 | 3.0695 at ff_hot_phi, met | at most 330 | 57.792 at ff_hot_phi, met |
+| model_holding_voltage: Holding voltage of the model as fitted, fast, 85 C | V | at least 2.1 | 2.7651 at ff_hot, met | at least 3.85 | 4.1563 at ff_hot, met |
+| loop_phase_margin: Phase margin of the holding loop at 1 pF, 1 nF and 10 nF, latched by a DC current, opened at the detector's supply | deg | at least 45 | 51.589 at ff_hot cdomain=1e-08, met | at least 45 | 51.023 at ss_cold cdomain=1e-08, met |
+| heavy_domain_settled: Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | % | at most 5 | 4.5655 at ss_cold cdomain=1e-08, met | at most 5 | 8.2411 at ss_hot cdomain=1e-08, missed (stretch) |
+| heavy_domain_on: Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain |  | at least 0.8 | 0.48413 at ss_hot cdomain=1e-08, missed | at least 0.8 | 0.16314 at ss_cold cdomain=1e-08, missed (stretch) |
+| fast_edge_peak: Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | V | at most 5 | 4.5864 at ff_hot ipulse=1, met | at most 8 | 6.2758 at ss_hot ipulse=1, met |
+| fast_edge_peak_2a: Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | V | no limit | 6.7158 at tt ipulse=2, measured (stretch) | no limit | 7.093 at tt ipulse=2, measured (stretch) |
+| pad_voltage: Pad voltage, 1 A TLP from PAD to VSS, with the up diode's contacts as a wire load | V | at most 5.5 | 5.3005 at ss_cold, met | no limit | 6.7504 at tt, measured (stretch) |
+| holding_climb: Time from the start of the holding pulse into 1 pF until the rail first comes within 1 % of the holding voltage | ns |  | not held | at most 30 | 26.235 at ss_cold cdomain=1e-12, met |
 
 `signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding voltage
 2.80 V at ff_hot) and `signoff run signoff/abeclamp_bigfet.toml` (drc, lvs,
@@ -129,7 +160,10 @@ commit ca189d6, whose design is that of 3453fad. Every row of the specification 
 the 2 A stretch row included (4.34 V at worst, sf, 85 C). The project's
 10 nF rows miss at ss_cold_plo and fs_cold, and the loop-gain testbench
 finds no latched operating point at fs_cold; both are listed on
-signoff/pending.
+signoff/pending. The variant's crossings are run by `make crossings
+VARIANT=abeclamp33` on its schematic (runs/crossings33.txt, commit
+bfb43f9), and every row of its specification and every binding row of its
+own is met there. Its 10 nF stretch rows miss there too.
 
 ### 2.1 Layout
 
@@ -195,6 +229,7 @@ make layout       # draw the three blocks into build/layout
 make pictures     # the layout PNGs under doc/
 make model        # compile the Verilog-A model into build/model
 make crossings    # every bench at the crossings, into runs/crossings.txt
+make crossings VARIANT=abeclamp33   # the same for the 3.3 V variant
 ```
 
 The datasheet's curves are make targets outside CI. Each runs fresh
@@ -211,10 +246,11 @@ commit, and draws its picture under doc/ from that record.
 | `make pad-substrate` | runs/pad_substrate.txt, substrate current of the up diode's PNP under the pad zap | under 1 min |
 | `make rail` | runs/rail_of_twenty.txt, twenty models on a bus, and three extracted clamps | about 1 min |
 
-`make tlp-iv`, `make standby-temp` and `make kit-comparison` take
-`VARIANT=abeclamp33` for the 3.3 V variant, which is simulated on its
-schematic and compared with the kit's sky130_fd_io__top_hvclamp. Its records
-and pictures carry the suffix 33 (runs/tlp_iv33.txt, doc/tlp_iv33.png).
+`make crossings`, `make tlp-iv`, `make standby-temp` and `make
+kit-comparison` take `VARIANT=abeclamp33` for the 3.3 V variant, which is
+simulated on its schematic and compared with the kit's
+sky130_fd_io__top_hvclamp. Its records and pictures carry the suffix 33
+(runs/crossings33.txt, runs/tlp_iv33.txt, doc/tlp_iv33.png).
 
 While designing, one bench runs at one corner with
 `signoff sim signoff/abeclamp.toml BENCH --corner tt`.
@@ -229,8 +265,9 @@ $PDK_ROOT, and Python 3 with numpy, matplotlib, pytest and the klayout
 module (requirements.txt). The pictures are
 drawn by the Python in $PYTHON_EXE (/opt/eda/bin/python3 by default).
 
-The planted faults are patches to the layout scripts, each applied by
-signoff to a copy of the project and redrawn there. The string tap is
+The planted faults of the 1.8 V macro are patches to the layout scripts,
+each applied by signoff to a copy of the project and redrawn there, and
+those of the 3.3 V variant are patches to its schematics. The string tap is
 planted twice, once for the transistors' row and once for the model, whose
 fitted holding voltage falls from 2.765 V to 1.41 V. One NPN left out of a
 stage is no longer a fault that the holding row can see, because the other
@@ -243,6 +280,9 @@ NPN of the stage carries the string (failure note 1.20).
 | string_tap_model | the same slip | model_holding_voltage, the model's Vh 1.41 V at ff_hot |
 | mn_gate_open | the via from Mn's gate bars to B left out | lvs of abeclamp_detector |
 | pad_tap_via_spacing | Msw's VDD tap via drawn 0.06 um from the gate lead on A | drc of abeclamp_pad |
+| rn33_tenfold | the 3.3 V Rn drawn 71 um long instead of 2.8 um | poweron_current of abeclamp33 |
+| diode33_dropped | the 3.3 V string's fifth NPN left out, the fourth wired to B | holding_voltage of abeclamp33, 3.74 V at ff_hot |
+| diode33_dropped_model | the same slip | model_holding_voltage of abeclamp33 |
 
 The pad cell's fault is a spacing slip judged by drc, because its lvs is
 open for the read-back fault above, and an open diode contact makes the
@@ -252,11 +292,11 @@ cell's own extraction report an error rather than a failed check.
 
 | Path | Contents |
 |---|---|
-| circuits/ | the seven subcircuits |
+| circuits/ | the seven subcircuits of each variant |
 | layout/ | Magic scripts of the detector, the BigFET and the pad cell, and the PNG renderer |
 | models/ | the Verilog-A model and model_check, the command testbench that fits it |
-| benches/ | ngspice testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins |
-| measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, and readers of the records (numpy) |
+| benches/ | the 1.8 V testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins; their shared bodies under benches/common/ and the 3.3 V variant's decks under benches/abeclamp33/ |
+| measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, the variants' file names, and readers of the records (numpy) |
 | tests/ | pytest tests, their inputs under tests/cases/, planted faults under tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | records of the crossings, the datasheet curves, the kit comparison and the rail of twenty, with their scripts, and records of sizing attempts |
