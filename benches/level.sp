@@ -1,0 +1,17 @@
+* abeclamp level bench: trigger level on a 1 V/us ramp
+* ==============================================================================
+* level.sp  Trigger level of the 1.8 V macro on a slow ramp
+* ==============================================================================
+
+.include ../circuits/abeclamp_detector.sp
+.include ../circuits/abeclamp_bigfet.sp
+.include ../circuits/abeclamp_pad.sp
+.include ../circuits/abeclamp.sp
+
+* Macro and input-device load
+xdut   vdd 0 pad gate  abeclamp
+xload  gate 0 0 0  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.include common/level.sp
+
+.end
