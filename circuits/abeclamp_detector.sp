@@ -11,8 +11,8 @@
 .subckt abeclamp_detector VDD A VSS
 
 xcoupling  VDD A VSS        abeclamp_coupling
-xfeedback  VDD A K B VSS    abeclamp_feedback
+xfeedback  VDD A K B F VSS  abeclamp_feedback
 xdiodes    K   B VSS        abeclamp_diodes
-xlevel     VDD A VSS        abeclamp_level
+xlevel     VDD A F VSS      abeclamp_level
 
 .ends abeclamp_detector

@@ -2,7 +2,7 @@
 * abeclamp_feedback.sp  Sense PMOS Mp, pull-down Mn, Rp and fast path
 * ==============================================================================
 
-.subckt abeclamp_feedback VDD A K B VSS
+.subckt abeclamp_feedback VDD A K B F VSS
 
 * Mp, sense device
 * Gate on A like the BigFET. 120 um carries the string current at barely
