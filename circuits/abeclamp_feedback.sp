@@ -32,8 +32,17 @@ xrp  B  VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=47
 * proportional share is what damps the holding loop against a domain of
 * several nF. Mi is off in standby and at power-on, because B stays below
 * its threshold, so F rests at VDD through Ri and draws nothing.
+* Mc holds F about a threshold below VDD once the latch holds. Without it
+* F fell to 0.1 V, Mi went into triode and the path lost its gain, so a
+* latch fired well above the holding voltage dumped a 10 nF domain 0.3 V
+* below it (11.7 % ripple at ss, -40 C with low passives, 7.4 % with Mc).
+* Mc also raises the 10 nF phase margin from 52 to 55 deg at worst. It
+* slows the release after a 0.2 ns edge at 85 C from 8 to 53 mV of rail
+* error at 30 ns, and 8 um or more let the hot corners ring.
 xmi  F  B  VSS VSS  sky130_fd_pr__nfet_01v8  w=16 l=0.18 nf=4
 +    ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmc  F  F  VDD VDD  sky130_fd_pr__pfet_01v8  w=4 l=0.18 nf=1
++    ad=1.16 as=1.16 pd=8.58 ps=8.58
 xri  VDD F  VSS  sky130_fd_pr__res_high_po  w=0.35 l=8
 xcf  F   A       sky130_fd_pr__cap_mim_m3_2  w=70 l=70
 
