@@ -24,7 +24,8 @@ endif
 export PDK_ROOT
 
 .PHONY: all layout model pictures signoff crossings waveforms kit-comparison rail \
-        tlp-iv cdomain-sweep standby-temp pad-substrate test pytest pending packages clean
+        tlp-iv cdomain-sweep standby-temp pad-substrate pad-lvs test pytest pending packages \
+        clean
 
 all: signoff
 
@@ -115,6 +116,27 @@ standby-temp: $(NEEDED) | $(PACKAGES)
 pad-substrate: layout model | $(PACKAGES)
 	$(PYTHON) runs/pad_substrate.py
 
+# Pad cell LVS, read back from its GDS with the hierarchy kept
+# signoff's lvs reads the GDS flattened, where Magic leaves the cathodes of
+# the native-threshold diodes open (signoff/pending). Read back whole, the
+# cell must give netgen's unique match. Magic exits 0 even when it reads or
+# writes nothing, so its netlist is checked before netgen runs.
+PAD_LVS := build/pad_lvs
+
+pad-lvs: build/layout/abeclamp_pad.gds layout/pad_lvs_setup.tcl measure/lvs_verdict.py
+	rm -rf $(PAD_LVS)
+	mkdir -p $(PAD_LVS)
+	cd $(PAD_LVS) && printf '%s\n' 'gds read ../layout/abeclamp_pad.gds' \
+		'load abeclamp_pad' 'extract all' 'ext2spice lvs' \
+		'ext2spice -o abeclamp_pad.spice' 'quit -noprompt' | \
+		magic -dnull -noconsole -rcfile $(MAGICRC) >magic.log 2>&1
+	@test -s $(PAD_LVS)/abeclamp_pad.spice || \
+		{ echo "pad-lvs: no netlist, see $(PAD_LVS)/magic.log" >&2; exit 1; }
+	netgen -batch lvs "$(PAD_LVS)/abeclamp_pad.spice abeclamp_pad" \
+		"circuits/abeclamp_pad.sp abeclamp_pad" layout/pad_lvs_setup.tcl \
+		$(PAD_LVS)/report.txt >$(PAD_LVS)/netgen.log 2>&1
+	$(PYTHON) -m measure.lvs_verdict $(PAD_LVS)/report.txt
+
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -122,7 +144,7 @@ pending:
 pytest: | $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test: pytest signoff pad-lvs
 
 clean:
 	rm -rf build

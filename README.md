@@ -139,7 +139,20 @@ planted fault pass, and lvs is open. Read back from the GDS, Magic leaves
 the cathodes of the native-threshold diodes on nets of their own, while the
 cell's own extraction from Magic's database connects them and matches the
 schematic in signoff's pex check. That item is on signoff/pending with the
-reason. The standby figures include ngspice's minimum conductance across
+reason.
+
+`make pad-lvs`, which `make test` runs once the layout is drawn, stands in
+for that item. It reads build/layout/abeclamp_pad.gds back into Magic with
+its hierarchy, where the cathodes are connected, and compares the netlist
+with circuits/abeclamp_pad.sp in netgen under build/pad_lvs. Magic names
+Rsec sky130_fd_pr__res_high_po_0p35, which layout/pad_lvs_setup.tcl equates
+with the schematic's sky130_fd_pr__res_high_po. The target fails unless
+netgen's final result is a unique match (measure/lvs_verdict.py). Property
+errors are accepted within that verdict, because the read-back netlist has
+no rs_int and no w for Rsec, and gives the diodes' area and perimeter in
+other units. Device sizes are held by pex.
+
+The standby figures include ngspice's minimum conductance across
 each junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V
 (failure note 1.10).
 
@@ -218,13 +231,15 @@ pulse, and checks the model once against three extracted clamps
 file has changed, draws the detector, the BigFET and the pad cell into build/layout,
 compiles the model into build/model, runs `signoff run` on every
 configuration under signoff/, and then prints signoff/pending, the list of
-what is not met yet. `make test` runs the Python tests with pytest first.
+what is not met yet. `make test` runs the Python tests with pytest first
+and the pad cell's LVS (`make pad-lvs`) last.
 `.ci/run` installs make and the Python packages, checks that the tools below
 are present, and calls `make test`.
 
 ```
 make              # draw, sign off, then signoff/pending
-make test         # pytest, then the same
+make test         # pytest, then the same, then make pad-lvs
+make pad-lvs      # LVS of the pad cell read back from its GDS
 make layout       # draw the three blocks into build/layout
 make pictures     # the layout PNGs under doc/
 make model        # compile the Verilog-A model into build/model
@@ -293,10 +308,10 @@ cell's own extraction report an error rather than a failed check.
 | Path | Contents |
 |---|---|
 | circuits/ | the seven subcircuits of each variant |
-| layout/ | Magic scripts of the detector, the BigFET and the pad cell, and the PNG renderer |
+| layout/ | Magic scripts of the detector, the BigFET and the pad cell, the netgen setup of the pad cell's LVS, and the PNG renderer |
 | models/ | the Verilog-A model and model_check, the command testbench that fits it |
 | benches/ | the 1.8 V testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins; their shared bodies under benches/common/ and the 3.3 V variant's decks under benches/abeclamp33/ |
-| measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, the variants' file names, and readers of the records (numpy) |
+| measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, the variants' file names, the verdict of a netgen report, and readers of the records (numpy) |
 | tests/ | pytest tests, their inputs under tests/cases/, planted faults under tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | runs/ | records of the crossings, the datasheet curves, the kit comparison and the rail of twenty, with their scripts, and records of sizing attempts |
