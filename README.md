@@ -317,3 +317,4 @@ cell's own extraction report an error rather than a failed check.
 | runs/ | records of the crossings, the datasheet curves, the kit comparison and the rail of twenty, with their scripts, and records of sizing attempts |
 | doc/ | datasheet, review record, design-failure notes and the pictures |
 | requirements.txt | the Python packages that the project imports |
+| LICENSE | the Apache License, Version 2.0, under which the project is released, as the SKY130 kit is |
