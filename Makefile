@@ -24,8 +24,8 @@ endif
 export PDK_ROOT
 
 .PHONY: all layout model pictures signoff crossings waveforms kit-comparison rail \
-        tlp-iv cdomain-sweep standby-temp pad-substrate pad-lvs test pytest pending packages \
-        clean
+        tlp-iv cdomain-sweep standby-temp slow-charge pad-substrate pad-lvs test pytest \
+        pending packages clean
 
 all: signoff
 
@@ -110,6 +110,12 @@ cdomain-sweep: layout model | $(PACKAGES)
 standby-temp: $(NEEDED) | $(PACKAGES)
 	$(PYTHON) runs/standby_temp.py --variant $(VARIANT)
 	$(PYTHON) runs/plot_standby_temp.py --variant $(VARIANT) runs/standby_temp$(SUFFIX).txt doc/standby_temp$(SUFFIX).png
+
+# Rail and clamp current under a slow charge, 10 nF at 10 mV/ns and 1 nF at
+# 1 mV/ns, at tt and ss_cold. The 1.8 V macro alone has the level trigger.
+slow-charge: layout model | $(PACKAGES)
+	$(PYTHON) runs/slow_charge.py
+	$(PYTHON) runs/plot_slow_charge.py runs/slow_charge.txt doc/slow_charge.png
 
 # Substrate current of the up diode's vertical PNP under the 1 A pad zap,
 # outside CI. The record goes to runs/pad_substrate.txt.

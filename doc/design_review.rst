@@ -20,6 +20,9 @@ repair, the drawn pad cell and the 3.3 V variant was read by one more
 reviewer, who also ran the extracted core on a 10 nF domain and on 0.2 ns
 edges (findings 20 to 24). The same reviewer's findings on the 3.3 V
 variant are rows 25 to 27, answered with the variant's schematic. The
+landed macro was then run on charges delivered more slowly than the
+testbenches' pulses, and the plan of its level trigger was read by one
+more reviewer (rows 28 to 32). The
 table below keeps every finding, the fix taken in this design, and the test
 or run that covers it. Figures are from the run named in the README's
 results table, with the detector and BigFET extracted and the pad cell on
@@ -273,3 +276,57 @@ coverage.
        and 0.100 Ohm) until the array is drawn.
      - holding_voltage (4.33 V at ff_hot), rail_1a (5.70 V at ss_cold),
        rail_2a (6.33 V at ss_hot) in signoff/abeclamp33.toml.
+   * - 28
+     - The trigger is an edge detector, and above the holding voltage the
+       off state stays stable, so a charge that raises the rail more
+       slowly than about 0.1 V/ns is never clamped below 85 C: 10 nC into
+       1 nF at 0.07 V/ns leaves the rail at 7.3 V at tt and 9 V at -40 C.
+     - High
+     - A level trigger of its own (abeclamp_level): four 1 x 1 um NPNs
+       into 1 MOhm drive a low-threshold pull-down of node A, beside the
+       edge trigger. A slow-charge testbench charges 1 nF and 10 nF at 1,
+       10 and 100 mV/ns from 50 V behind a resistor.
+     - slow_charge_peak and slow_charge_peak_10 (4.5 V) at every corner,
+       trigger_level (4.1 V) at ss_cold; runs/crossings.txt; the planted
+       fault level_gate_grounded.
+   * - 29
+     - One more junction stacked on the holding string runs at the
+       string's 20 uA and needs about 4.3 to 4.4 V at -40 C before node A
+       moves, so a charge at 0.08 V/ns ends near 4.6 to 4.7 V.
+     - High
+     - The level path runs its stack below a microampere, and its
+       pull-down is a low-threshold device, because its gate voltage adds
+       to the level at -40 C. The level is 4.05 V at ss_cold and 2.95 V
+       at ff_hot, above the holding voltage at every corner.
+     - trigger_level at ss_cold; level.level_v at every corner and
+       crossing (runs/crossings.txt).
+   * - 30
+     - The stacked junction draws about 90 nA at 1.98 V, 85 C against a
+       budget of 50 nA for the whole macro.
+     - Medium
+     - The separate small-area stack draws about 30 nA there, the whole
+       macro about 36 nA.
+     - leakage_hot at ff_hot, and the standby curve of the datasheet.
+   * - 31
+     - The 3.3 V variant's five-stage string widens the level's
+       temperature span, so one form cannot meet a 7.0 V slow-charge rail
+       and its standby aim at once.
+     - High
+     - Not fixed yet. The variant's level trigger and slow-charge rows are
+       later work, listed on signoff/pending.
+     - signoff/pending (abeclamp33_level_trigger).
+   * - 32
+     - At -40 C with low passives a 10 nF holding pulse is not caught by
+       the edge trigger, and the latch, fired far above the holding
+       voltage, dumps the domain below it and recharges.
+     - Medium
+     - The level path now fires that latch at about 4.3 V, and Mc holds F
+       a threshold below VDD while latched, so the fast path keeps its
+       gain. The ripple at ss_cold_plo and fs_cold fell from about 12 %
+       to 7.4 and 5.6 % on the schematic, still over 5 % after three
+       recorded attempts, and the on ratio stays near 0 there, because
+       the latch fires about 15 ns after the rail's reach.
+     - heavy_domain_settled and heavy_domain_on at the crossings
+       (runs/crossings.txt, runs/cdomain_sweep.txt);
+       runs/heavy_domain_cold_attempt1.txt to attempt3.txt;
+       signoff/pending (heavy_domain_cold_crossings).

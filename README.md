@@ -257,6 +257,7 @@ commit, and draws its picture under doc/ from that record.
 | `make cdomain-sweep` | runs/cdomain_sweep.txt, 1 pF to 10 nF on the domain | about 3 min |
 | `make standby-temp` | runs/standby_temp.txt, standby current from -40 to 85 C | under 1 min |
 | `make waveforms` | runs/waveforms.txt, the 1 A pulse, power-on and glitch at tt | under 1 min |
+| `make slow-charge` | runs/slow_charge.txt, the rail under a slow charge of 10 nF at 10 mV/ns and 1 nF at 1 mV/ns, at tt and ss_cold | under 1 min |
 | `make kit-comparison` | runs/kit_clamp_comparison.txt, the kit's sky130_fd_io__top_lvclamp on the same benches | about 2 min |
 | `make pad-substrate` | runs/pad_substrate.txt, substrate current of the up diode's PNP under the pad zap | under 1 min |
 | `make rail` | runs/rail_of_twenty.txt, twenty models on a bus, and three extracted clamps | about 1 min |
