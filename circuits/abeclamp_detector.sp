@@ -13,6 +13,6 @@
 xcoupling  VDD A VSS        abeclamp_coupling
 xfeedback  VDD A K B F VSS  abeclamp_feedback
 xdiodes    K   B VSS        abeclamp_diodes
-xlevel     VDD A F VSS      abeclamp_level
+xlevel     VDD A B VSS      abeclamp_level
 
 .ends abeclamp_detector

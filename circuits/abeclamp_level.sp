@@ -2,11 +2,11 @@
 * abeclamp_level.sp  Level trigger, junction stack and pull-down of A
 * ==============================================================================
 
-.subckt abeclamp_level VDD A F VSS
+.subckt abeclamp_level VDD A B VSS
 
 * Junction stack
 * Four 1 x 1 um NPNs as diodes, each in its own deep n-well. With the load
-* below they start the latch at 4.05 V at ss, -40 C and 2.95 V at ff, 85 C,
+* below they start the latch at 3.99 V at ss, -40 C and 2.92 V at ff, 85 C,
 * above the holding voltage at every corner, and draw about 30 nA at
 * 1.98 V, ff, 85 C. A fifth junction would lift the cold level past 4.1 V,
 * and larger devices would draw more in standby for each junction.
@@ -43,13 +43,16 @@ xrl20 r19 VSS VSS  sky130_fd_pr__res_high_po  w=0.35 l=50
 * Pull-down of A
 * Ml is a low-threshold device, because its gate voltage adds to the level
 * at -40 C, where the level has the least room. Off in standby with G at
-* VSS, and 16 um pulls A far enough to start the latch once G passes its
-* threshold. Ms, in series and gated by F, opens the path once the latch
-* holds and Mi has pulled F low. Near the holding rail at 85 C Ml already
-* conducts, and without Ms it cost the holding loop 9 deg of phase margin
-* at 10 nF. 32 um each rather than 16 um take 0.05 V off the level at
-* -40 C. Eight fingers of 4 um each, drains inside.
-xms  A  F  M   VSS  sky130_fd_pr__nfet_01v8      w=32 l=0.18 nf=8
+* VSS, and 32 um pulls A far enough to start the latch once G passes its
+* threshold. Ms passes Ml's current from A while B sits at VSS and opens
+* once the latch holds, when A has fallen to within a threshold of B. Near
+* the holding rail at 85 C Ml already conducts, and without Ms it cost the
+* holding loop 9 deg of phase margin at 10 nF and kept pulling A down while
+* a latch fired at -40 C dumped a 10 nF domain (8 to 12 % ripple at the
+* crossings with low passives). An nfet gated by F did not open once Mc
+* holds F near VDD. 32 um each rather than 16 um take 0.05 V off the level
+* at -40 C. Eight fingers of 4 um each, drains inside.
+xms  M  B  A   VDD  sky130_fd_pr__pfet_01v8      w=32 l=0.18 nf=8
 +    ad=4.64 as=5.8 pd=34.32 ps=42.9
 xml  M  G  VSS VSS  sky130_fd_pr__nfet_01v8_lvt  w=32 l=0.18 nf=8
 +    ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -715,7 +715,11 @@ The detector stacks Cf (cap_mim_m3_2) over Ct (cap_mim_m3_1), with node A on
 the metal 4 between them, and places Rp, Ri and Rn under the part of Cf
 that overhangs Ct. Mn and Mp are one group with a dummy finger at each end,
 Mi has its own dummies, and the six NPNs sit in three rows of two, one stage
-a row. B, K and F are labelled on metal 3 trunks. The BigFET has ten rows of
+a row. B, K and F are labelled on metal 3 trunks, and Mc sits above Mp. The
+level path is placed under Ct, whose bottom plate on VSS shields node G from
+A and F. RL is one array of twenty 50 um segments wired in series on metal
+1, the four NPNs form a square, and Ms and Ml sit side by side, each with a
+dummy finger at each end. The BigFET has ten rows of
 100 fingers with the drains inside, two licon columns on every inner strip,
 metal 2 and 3 straps over the rows, an n-tap stripe between rows, a p+ ring
 on VSS, and metal 4 and 5 buses at both ends. The pad cell has the up diode

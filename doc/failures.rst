@@ -355,6 +355,55 @@ damped detector raised the rail at 1 A by 0.13 V, against the down diode's
 the pad to 5.30 V (extracted, in the run named in the README's results
 table).
 
+1.26 Slow charges were never clamped below 85 C
+------------------------------------------------
+
+The first slow-charge testbench run on the landed macro (schematic of
+commit ad82aa9, 50 V behind a resistor into 1 nF and 10 nF) left the rail
+at 7.3 V at 1 mV/ns and near 20 V at 10 mV/ns at tt and ss, -40 C. Only
+0.1 V/ns was clamped, at 3.2 to 3.9 V. The edge trigger needs node A to lag
+the rail by a PMOS threshold, about Rn times A's capacitance times the
+rate, and above the holding voltage the off state is stable. The level
+path of note 1.27 starts the latch on amplitude alone.
+
+1.27 Level path above 4.1 V at ss, -40 C
+-----------------------------------------
+
+The first level path, four 1 x 1 um NPNs into 600 kOhm driving a 4 um
+nfet_01v8 on A, fired at 4.40 V at ss, -40 C and 3.31 V at ff, 85 C
+(schematic, 1 V/us ramp). The stack's four junctions span about 1 V over
+temperature, so the cold level could only come down through the pull-down's
+gate voltage. A low-threshold pull-down of 32 um and a load of 1 MOhm bring
+it to 4.05 V at ss, -40 C, with 2.95 V at ff, 85 C, still above the
+holding voltage there.
+
+1.28 The level path cost the holding loop 9 deg at 85 C
+-------------------------------------------------------
+
+With the level path in place the holding loop's phase margin at 10 nF fell
+from 52.4 to 43.2 deg at ff, 85 C (schematic), under the 45 deg row. The
+latched rail there, 2.96 V at 0.74 A, is right at the level, so the level
+path conducted and added a path with a slow pole (1 MOhm into the
+pull-down's gate) to the loop. Ms, in series with the pull-down and gated
+by F, opens the path once Mi has pulled F low, and the margin came back to
+52.4 deg.
+
+1.29 A 10 nF domain at -40 C with low passives still rings
+----------------------------------------------------------
+
+At ss, -40 C with low passives and fs, -40 C, the 40 V holding pulse into
+10 nF rises at about 0.07 V/ns, too slowly for the edge trigger there. The
+level path fires the latch at about 4.3 V, 0.75 V above the holding
+voltage. B swings to 1.7 V, Mi pulls F down by 3.6 V, Cf kicks node A to
+0.5 V and the BigFET dumps 1.7 A, so the rail falls 0.3 V below the
+holding voltage before it settles (11.7 % and 11.1 % ripple, schematic).
+Three recorded attempts (runs/heavy_domain_cold_attempt1.txt to
+attempt3.txt) tried degenerating Mi, clamping F with a diode-connected PMOS,
+and limiting Mn's pull or B's swing. The F clamp Mc (4 um) is kept,
+because it keeps Mi in saturation while latched and so raises the 10 nF
+phase margin at every corner. It leaves 7.4 % and 5.6 % at the two
+crossings on the schematic, and the row stays on signoff/pending.
+
 2 Failures of the 3.3 V variant
 ===============================
 
