@@ -48,7 +48,29 @@ not drawn yet.
    coupling      feedback, diodes        bigfet              pad
 ```
 
-The macro is seven SPICE subcircuits under circuits/, listed in the table
+Inside the detector, two more paths act on node A, as drawn below. The
+fast path (Mi, Ri, Cf and Mc) moves A against the rail in proportion to B
+and damps the holding loop. The level path starts the latch on amplitude
+alone: four NPNs into RL turn on Ml once the rail passes about 3 to 4 V,
+and Ms, gated by B, opens the path once the latch holds.
+
+```
+ VDD ──┬───────────┬────────────── VDD ──┬─────────────────────────────
+       │           │                     ▼ Q1
+      Ri          Mc (gate and drain     ▼ Q2
+       │           │  on F)              ▼ Q3
+   F ──┴───────────┤                     ▼ Q4
+                   │                     │                  A
+               D Mi├── G ◄── B      G ───┤                  │ S
+                   │                     │         B ──► Ms ┤ (pfet)
+   A ─── Cf ─── F  │                    RL                  │ M
+                   │                     │         G ──► Ml ┤ (lvt nfet)
+                   │                     │                  │
+ VSS ──────────────┴────────────── VSS ──┴──────────────────┴──────────
+        fast path                          level path
+```
+
+The macro is eight SPICE subcircuits under circuits/, listed in the table
 below. The detector, the BigFET and the pad cell are drawn by Magic scripts
 under layout/ and signed off on their extracted netlists, and the top level
 is included by the testbenches.
@@ -56,9 +78,10 @@ is included by the testbenches.
 | Cell | Ports | Contents |
 |---|---|---|
 | abeclamp_coupling | VDD A VSS | Rn (res_high_po, 3.35 kOhm), Ct (MIM, 56 x 56 um, about 6.3 pF) |
-| abeclamp_feedback | VDD A K B VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 10/0.18 um), Rp (res_high_po, 47 kOhm), and the fast path: Mi (nfet_01v8, 16/0.18 um), Ri (res_high_po, VDD to F), Cf (MIM, 70 x 70 um, F to A) |
+| abeclamp_feedback | VDD A K B F VSS | Mp (pfet_01v8, 120/0.25 um), Mn (nfet_01v8, 10/0.18 um), Rp (res_high_po, 47 kOhm), and the fast path: Mi (nfet_01v8, 16/0.18 um), Ri (res_high_po, VDD to F), Cf (MIM, 70 x 70 um, F to A), Mc (pfet_01v8, 4/0.18 um, diode from VDD to F) |
 | abeclamp_diodes | K B VSS | three stages of two diode-connected npn_05v5_W1p00L2p00 |
-| abeclamp_detector | VDD A VSS | coupling, feedback and diodes; drawn, with B, K and F labelled |
+| abeclamp_level | VDD A B VSS | four diode-connected npn_05v5_W1p00L1p00 from VDD to G, RL (twenty res_high_po of 50 um in series, about 1 MOhm) from G to VSS, Ml (nfet_01v8_lvt, 32/0.18 um, gate on G) and Ms (pfet_01v8, 32/0.18 um, gate on B) in series from A to VSS |
+| abeclamp_detector | VDD A VSS | coupling, feedback, diodes and level path; drawn, with B, K and F labelled |
 | abeclamp_bigfet | VDD NW A VSS | ten rows of 100 fingers, 5/0.25 um each, two licon columns a strip; drawn |
 | abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down, double guard rings), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A); drawn |
 | abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) and the up diode's contacts on PAD (0.542 Ohm) |
