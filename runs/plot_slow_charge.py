@@ -28,8 +28,11 @@ def period_text(tables, corner, case):
                 and math.isclose(table["rate_mv_ns"][index],
                                  case.millivolts_per_ns)):
             return f"period {table['period_ns'][index]:.0f} ns"
-    if case_row(tables, corner, case)["firings"] == 1:
+    firings = case_row(tables, corner, case)["firings"]
+    if firings == 1:
         return "one firing"
+    if firings == 0:
+        return "no firing"
     return "no period"
 
 
@@ -39,6 +42,8 @@ def run_waves(waves, tables, corner, case):
     path = wave_file(Path(waves) / case.out, corner)
     time, rail, current = read_waveform(path)
     check_peak(rail, figures["rail_peak_v"], path)
+    if "level_v" not in figures:
+        return time, rail, current, None, None
     first, rail_at_first = level(time, rail, current)
     if abs(rail_at_first - figures["level_v"]) > LEVEL_TOLERANCE_V:
         raise ValueError(f"{path}: level {rail_at_first:.4f} V, the record "
@@ -62,12 +67,17 @@ def plot(record, png, waves=ROOT):
             time, rail, current, first, rail_at_first = run_waves(
                 waves, tables, corner, case)
             color = CORNER_COLORS[corner]
-            label = (f"{corner}, level {rail_at_first:.2f} V, "
-                     f"{period_text(tables, corner, case)}")
+            if first is None:
+                held = case_row(tables, corner, case)["last_max_v"]
+                label = f"{corner}, held at {held:.2f} V, no firing"
+            else:
+                label = (f"{corner}, level {rail_at_first:.2f} V, "
+                         f"{period_text(tables, corner, case)}")
             rail_axes.plot(time * 1e6, rail, color=color, linewidth=0.8,
                            label=label)
-            rail_axes.plot(first * 1e6, rail_at_first, marker="o",
-                           markersize=4, color=color)
+            if first is not None:
+                rail_axes.plot(first * 1e6, rail_at_first, marker="o",
+                               markersize=4, color=color)
             current_axes.plot(time * 1e6, current, color=color,
                               linewidth=0.8, label=corner)
 

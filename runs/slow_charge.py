@@ -29,9 +29,10 @@ NAMES = ("rail_peak_v", "rail_last_min_v", "rail_last_max_v",
          "clamp_last_min_ma", "clamp_last_max_ma")
 
 COLUMNS = ("cdomain_nf", "rate_mv_ns", "run_us", "rail_peak_v", "last_min_v",
-           "last_max_v", "clamp_min_ma", "clamp_max_ma", "firings",
-           "first_fire_us", "level_v")
-DIGITS = (0, 0, 2, 4, 4, 4, 6, 2, 0, 4, 4)
+           "last_max_v", "clamp_min_ma", "clamp_max_ma", "firings")
+DIGITS = (0, 0, 2, 4, 4, 4, 6, 4, 0)
+LEVEL_COLUMNS = ("cdomain_nf", "rate_mv_ns", "first_fire_us", "level_v")
+LEVEL_DIGITS = (0, 0, 4, 4)
 CYCLE_COLUMNS = ("cdomain_nf", "rate_mv_ns", "cycles", "period_ns",
                  "spread_ns")
 CYCLE_DIGITS = (0, 0, 0, 2, 2)
@@ -165,36 +166,53 @@ def check_peak(rail, printed, where):
 
 
 def measured(case, figures, path):
-    """Return the table row, the relaxation and the firings of one run."""
+    """Return the table row, the level row, the relaxation and the firings.
+
+    A run whose clamp current never passes the firing threshold has no
+    level row: the source is then held by the level path without a latch.
+    """
     time, rail, current = read_waveform(path)
     check_peak(rail, figures["rail_peak_v"], path)
     firings = firing_times(time, current)
-    first, rail_at_first = level(time, rail, current)
     row = [case.nanofarads, case.millivolts_per_ns, time[-1] * 1e6,
            figures["rail_peak_v"], figures["rail_last_min_v"],
            figures["rail_last_max_v"], figures["clamp_last_min_ma"],
-           figures["clamp_last_max_ma"], len(firings), first * 1e6,
-           rail_at_first]
-    return row, relaxation(firings), len(firings)
+           figures["clamp_last_max_ma"], len(firings)]
+    level_row = None
+    if len(firings):
+        first, rail_at_first = level(time, rail, current)
+        level_row = [case.nanofarads, case.millivolts_per_ns, first * 1e6,
+                     rail_at_first]
+    return row, level_row, relaxation(firings), len(firings)
 
 
 def tables(outputs, out_root=ROOT, cases=CASES, corners=CORNERS):
-    """Return the corner tables, the cycle tables and the lines on holding."""
+    """Return the corner tables, the level and cycle tables, and the lines
+    on runs with no relaxation period."""
     if len(outputs) != len(cases):
         raise ValueError(f"{len(outputs)} outputs for {len(cases)} cases")
     rows = {corner: [] for corner in corners}
+    levels = {corner: [] for corner in corners}
     cycles = {corner: [] for corner in corners}
     uncycled = []
     for case, output in zip(cases, outputs):
         runs = case_runs(output, case, corners)
         for corner in corners:
             path = wave_file(Path(out_root) / case.out, corner)
-            row, cycle, count = measured(case, runs[corner].figures, path)
+            figures = runs[corner].figures
+            row, level_row, cycle, count = measured(case, figures, path)
             rows[corner].append(row)
+            if level_row:
+                levels[corner].append(level_row)
             if cycle:
                 cycles[corner].append([case.nanofarads, case.millivolts_per_ns,
                                        cycle.cycles, cycle.period * 1e9,
                                        cycle.spread * 1e9])
+            elif count == 0:
+                uncycled.append(
+                    f"{corner}, {case.label}: no firing, the clamp holds the "
+                    f"rail at {figures['rail_last_max_v']:.3f} V with "
+                    f"{figures['clamp_last_max_ma']:.3f} mA")
             else:
                 firings = "one firing" if count == 1 else f"{count} firings"
                 uncycled.append(f"{corner}, {case.label}: {firings}, no whole "
@@ -202,6 +220,9 @@ def tables(outputs, out_root=ROOT, cases=CASES, corners=CORNERS):
 
     blocks = [table_lines(corner, COLUMNS, rows[corner], DIGITS)
               for corner in corners]
+    blocks += [table_lines(f"{corner}_level", LEVEL_COLUMNS, levels[corner],
+                           LEVEL_DIGITS)
+               for corner in corners if levels[corner]]
     blocks += [table_lines(f"{corner}_cycle", CYCLE_COLUMNS, cycles[corner],
                            CYCLE_DIGITS)
                for corner in corners if cycles[corner]]
@@ -210,22 +231,40 @@ def tables(outputs, out_root=ROOT, cases=CASES, corners=CORNERS):
     return blocks
 
 
+def matching(table, case):
+    """Return the indices of the case's rows in a table."""
+    return [index for index in range(len(table["cdomain_nf"]))
+            if math.isclose(table["cdomain_nf"][index], case.nanofarads)
+            and math.isclose(table["rate_mv_ns"][index],
+                             case.millivolts_per_ns)]
+
+
 def case_row(tables, corner, case):
-    """Return {column: value} of the case's row in the corner's table."""
+    """Return {column: value} of the case's row in the corner's tables.
+
+    The level columns are there only for a run that fired.
+    """
     if corner not in tables:
         raise ValueError(f"record lacks table {corner}")
     table = tables[corner]
     missing = [name for name in COLUMNS if name not in table]
     if missing:
         raise ValueError(f"table {corner} lacks " + ", ".join(missing))
-    matches = [index for index in range(len(table["cdomain_nf"]))
-               if math.isclose(table["cdomain_nf"][index], case.nanofarads)
-               and math.isclose(table["rate_mv_ns"][index],
-                                case.millivolts_per_ns)]
+    matches = matching(table, case)
     if len(matches) != 1:
         raise ValueError(f"table {corner}: {len(matches)} rows of "
                          f"{case.label}, expected one")
-    return {name: float(values[matches[0]]) for name, values in table.items()}
+    row = {name: float(values[matches[0]]) for name, values in table.items()}
+
+    levels = tables.get(f"{corner}_level", {"cdomain_nf": [], "rate_mv_ns": []})
+    found = matching(levels, case)
+    if len(found) != (1 if row["firings"] else 0):
+        raise ValueError(f"table {corner}_level: {len(found)} rows of "
+                         f"{case.label} for {row['firings']:.0f} firings")
+    if found:
+        row.update({name: float(levels[name][found[0]])
+                    for name in LEVEL_COLUMNS[2:]})
+    return row
 
 
 # ------------------------------------------------------------------------------
@@ -248,7 +287,9 @@ def notes(limit, rows):
          f"through {FIRING_A * 1e3:g} mA, counted again only after the "
          f"current has fallen under {FIRING_A * 0.5e3:g} mA. level_v is the "
          "rail at the first firing, as the trigger_level row defines the "
-         "level. period_ns is the mean time between successive firings from "
+         "level. A run that never fires has no level row: its source is "
+         "then held by the level path without a latch. period_ns is the mean "
+         "time between successive firings from "
          "the second to the end of the run, and spread_ns the range of "
          "those times, since the first cycle starts from the charge of the "
          "domain from 0 V."),

@@ -195,7 +195,7 @@ def test_tables_from_runs_and_waves(tmp_path):
     tables = record_tables(slow_charge.tables(OUTPUTS, wave_root(tmp_path)))
     for corner in slow_charge.CORNERS:
         assert list(tables[corner]["cdomain_nf"]) == [10, 1]
-        assert list(tables[corner]["level_v"]) == [3.996, 3.996]
+        assert list(tables[f"{corner}_level"]["level_v"]) == [3.996, 3.996]
         assert list(tables[corner]["firings"]) == [4, 4]
         assert list(tables[f"{corner}_cycle"]["period_ns"]) == [200, 200]
 
@@ -206,10 +206,31 @@ def test_latched_rail_has_no_period(tmp_path):
     tables = record_tables(blocks)
     assert not [name for name in tables if name.endswith("_cycle")]
     assert list(tables["tt"]["firings"]) == [1, 1]
-    assert list(tables["tt"]["level_v"]) == [3.996, 3.996]
+    assert list(tables["tt_level"]["level_v"]) == [3.996, 3.996]
     assert blocks[-1][0] == "No relaxation period:"
     assert len(blocks[-1]) == 5
     assert all("one firing" in line for line in blocks[-1][1:])
+
+
+def test_held_rail_has_no_level(tmp_path):
+    blocks = slow_charge.tables(
+        OUTPUTS, wave_root(tmp_path, CASES / "slow_charge_wave_held.txt"))
+    tables = record_tables(blocks)
+    assert not [name for name in tables if name.endswith(("_level", "_cycle"))]
+    assert list(tables["ss_cold"]["firings"]) == [0, 0]
+    assert blocks[-1][0] == "No relaxation period:"
+    assert len(blocks[-1]) == 5
+    assert all("no firing" in line and "3.429 V" in line
+               for line in blocks[-1][1:])
+    row = slow_charge.case_row(tables, "tt", slow_charge.CASES[1])
+    assert row["firings"] == 0 and "level_v" not in row
+
+
+def test_level_row_of_run_without_firing_raises(tmp_path):
+    tables = record_tables(slow_charge.tables(OUTPUTS, wave_root(tmp_path)))
+    tables["tt"]["firings"][0] = 0
+    with pytest.raises(ValueError):
+        slow_charge.case_row(tables, "tt", slow_charge.CASES[0])
 
 
 def test_printed_peak_must_match_wave(tmp_path):
