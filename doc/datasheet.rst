@@ -12,9 +12,10 @@ abeclamp, power-rail ESD clamp for 1.8 V and 3.3 V on SKY130
 abeclamp is a power-rail ESD clamp macro for a 1.8 V analog domain on SKY130,
 with one sensor-input pad cell. It holds the rail at 3.7 V or less while it
 sinks a 1 A, 100 ns transmission-line pulse (TLP), does not latch on a 2 ns
-power-on edge, releases within 300 ns after a supply glitch ends, and draws a
-few nA in standby. Its holding loop stays settled with up to 5 nF of domain
-decoupling at every corner and crossing. It is meant for a power-gated domain
+power-on edge, releases within 300 ns after a supply glitch ends, clamps a
+charge that raises the rail slowly at 4.5 V or less, and draws a few nA in
+standby at 27 C and about 40 nA at 85 C. Its holding loop stays settled
+with up to 10 nF of domain decoupling at every corner and crossing. It is meant for a power-gated domain
 that ramps up fast at every frame.
 
 The clamp device is a 5000 um pfet_01v8 BigFET from VDD to VSS. Its gate,
@@ -28,8 +29,11 @@ the holding voltage, three diode drops plus Mn's gate voltage (2.80 V at ff,
 85 C, up to 3.45 V at ss, -40 C). Beside Mn, a fast path (Mi, Ri and Cf)
 moves node A against the rail in proportion, which damps the holding loop
 against a large domain capacitance. The holding voltage is above the 1.98 V
-supply, so a
-power-on edge or a glitch that has ended leaves the clamp off. The technique
+supply, so a power-on edge or a glitch that has ended leaves the clamp off.
+A level path starts the latch on amplitude alone, so that a charge that
+raises the rail too slowly for the edge trigger is still clamped: four
+small junctions into 1 MOhm turn on a pull-down of node A once the rail
+passes 2.9 V at ff, 85 C to 4.0 V at ss, -40 C. The technique
 follows "PMOS-based power-rail ESD clamp circuit with adjustable holding
 voltage controlled by ESD detection circuit" (C.-T. Yeh and M.-D. Ker,
 Microelectronics Reliability, 2012, section 2).
@@ -45,8 +49,8 @@ off on its schematic, and is described in section 11.
 2 Block diagram
 ===============
 
-The macro is seven SPICE subcircuits. The detector (coupling, feedback and
-diodes), the BigFET and the pad cell are drawn.
+The macro is eight SPICE subcircuits. The detector (coupling, feedback,
+diodes and level path), the BigFET and the pad cell are drawn.
 
 ::
 
@@ -76,6 +80,11 @@ Rp                        res_high_po, 0.35 x 47 um, about 47 kOhm
 Mi                        nfet_01v8, 16 / 0.18 um, 4 fingers, gate on B
 Ri                        res_high_po, 0.35 x 8 um, VDD to F
 Cf                        MIM capacitor (cap_mim_m3_2), 70 x 70 um, F to A
+Mc                        pfet_01v8, 4 / 0.18 um, diode from VDD to F
+Q1 to Q4                  one npn_05v5_W1p00L1p00 each, diode-connected
+RL                        res_high_po, twenty 0.35 x 50 um in series, 1 MOhm
+Ml                        nfet_01v8_lvt, 32 / 0.18 um, gate on G
+Ms                        pfet_01v8, 32 / 0.18 um, gate on B, A to Ml
 D1 to D3                  two npn_05v5_W1p00L2p00 a stage, diode-connected
 BigFET                    pfet_01v8, 5000 / 0.25 um, ten rows of 100 fingers
 Pad primary diodes        pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down
@@ -90,8 +99,27 @@ The strap and contact resistances are those of the drawn BigFET and pad
 cell at the kit's high sheet and contact figures, as printed by their layout
 scripts (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical). Extraction is
 capacitance only, so the top level carries them as resistors at every
-corner. The fast path is not drawn in the block diagram: Mi (gate B, drain
-F) with Ri from VDD to F, and Cf from F to A.
+corner. The fast path and the level path act on node A inside the
+detector, as drawn below. Mi (gate B) pulls F down against Ri, Cf couples
+F into A, and Mc holds F within a threshold of VDD while the latch holds.
+The four NPNs Q1 to Q4 and RL set the level, Ml pulls A down once G passes
+its threshold, and Ms, gated by B, opens the path once the latch holds.
+
+::
+
+   VDD ──┬───────────┬────────────── VDD ──┬─────────────────────────────
+         │           │                     ▼ Q1
+        Ri          Mc (gate and drain     ▼ Q2
+         │           │  on F)              ▼ Q3
+     F ──┴───────────┤                     ▼ Q4
+                     │                     │                  A
+                 D Mi├── G ◄── B      G ───┤                  │ S
+                     │                     │         B ──► Ms ┤ (pfet)
+     A ─── Cf ─── F  │                    RL                  │ M
+                     │                     │         G ──► Ml ┤ (lvt nfet)
+                     │                     │                  │
+   VSS ──────────────┴────────────── VSS ──┴──────────────────┴──────────
+          fast path                          level path
 
 3 Pins
 ======
@@ -118,7 +146,7 @@ Condition                         Least      Greatest   Unit
 ================================  =========  =========  ======
 Supply VDD                        1.62       1.98       V
 Temperature                       -40        85         C
-Domain capacitance on VDD         1 pF       5 nF       (section 10.2)
+Domain capacitance on VDD         1 pF       10 nF      (section 10.2)
 Supply ramp at power-on           2 ns       any        0 to 1.98 V
 ================================  =========  =========  ======
 
@@ -141,7 +169,7 @@ ff_hot_phi    ff       1.98 V  85 C          high
 
 The table below lists every row of the specification, the rows that the
 design adds, and the model's rows. Figures are from ``signoff run
-signoff/abeclamp.toml`` at commit 3453fad, with the detector, the BigFET and
+signoff/abeclamp.toml`` at commit a35c2ec, with the detector, the BigFET and
 the pad cell simulated from their extracted netlists (capacitance only, with
 the strap and contact resistances above). The worst figure over the five
 corners is given with its corner. Every ESD figure is the mean from 30 to
@@ -161,164 +189,190 @@ holding voltage.
      - Corner
      - View
    * - Rail at a 1 A, 100 ns TLP on VDD
-     - at most 4.0
-     - 3.625
+     - at most 4
+     - 3.645
      - V
      - ss_cold
      - extracted
    * - Rail at a 1 A TLP from PAD to VSS, typical
-     - at most 4.0
-     - 3.304
+     - at most 4
+     - 3.316
      - V
      - tt
      - extracted
    * - Rail at a 1 A TLP from PAD to VSS, every corner
-     - at most 4.0
-     - 3.625
+     - at most 4
+     - 3.645
      - V
      - ss_cold
      - extracted
    * - Holding voltage, ff, 85 C
      - at least 2.1
-     - 2.802
+     - 2.838
      - V
      - ff_hot
      - extracted
    * - Holding voltage, 10 mismatch samples, ff, 85 C
      - at least 2.1
-     - 2.800
+     - 2.832
      - V
      - ff_hot
      - extracted
    * - Clamp stays on: least current over mean, 10 to 95 ns
      - at least 0.5
-     - 0.933
-     -
+     - 0.949
+     - 
      - ss_cold, 1 nF
      - extracted
    * - Holding loop settled: rail peak to peak, 30 to 90 ns
      - at most 5
-     - 1.72
+     - 1.248
      - %
      - ff_hot_phi, 1 nF
      - extracted
    * - Supply current from 100 ns after a 2 ns power-on to 1.98 V
      - at most 100
-     - 20.2
+     - 20.02
      - uA
      - ff_hot_phi
      - extracted
    * - Supply current from 300 ns after a 3.0 V, 50 ns glitch
      - at most 10
-     - 1.83
+     - 7.233
      - uA
-     - ss_cold, 1 nF
+     - ff_hot_phi, 1 nF
      - extracted
    * - Standby current at 1.8 V, tt, 27 C
      - at most 200
-     - 1.96
+     - 2.707
      - nA
      - tt
      - extracted
    * - Standby current at 1.98 V, ff, 85 C
      - at most 5000
-     - 5.88
+     - 42.32
      - nA
      - ff_hot
      - extracted
    * - Model against transistors, rail at 1 A
      - at most 10
-     - 1.19
+     - 0.824
      - %
-     - ff_hot
+     - ff_hot_phi
      - model and extracted
    * - Rail at a 2 A TLP (stretch)
      - at most 4.5
-     - 4.288
+     - 4.284
      - V
      - ss_hot
      - extracted
    * - Pad gate above the rail, 1 A from PAD (stretch)
      - at most 0.7
-     - 0.186
+     - 0.196
      - V
-     - ss_hot
+     - tt
      - extracted
    * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
      - at most 180
-     - 3.07
+     - 8.725
      - mV
-     - ff_hot_phi
+     - ff_hot
      - extracted
    * - Model's fitted holding voltage, ff, 85 C (own row)
      - at least 2.1
-     - 2.765
+     - 2.806
      - V
      - ff_hot
      - model
    * - Holding-loop phase margin, 1 pF, 1 nF and 10 nF (own row)
      - at least 45
-     - 51.6
+     - 48.88
      - deg
-     - ff_hot, 10 nF
+     - ss_cold, 1 nF
      - extracted
    * - Rail peak to peak on 10 nF, from the rail's reach (own row)
      - at most 5
-     - 4.57
+     - 2.020
      - %
-     - ss_cold, 10 nF
+     - ss_hot, 10 nF
      - extracted
    * - Clamp on ratio on 10 nF, from the rail's reach (own row)
      - at least 0.8
-     - 0.484
-     -
+     - 0.475
+     - 
      - ss_hot, 10 nF, missed
      - extracted
    * - Rail peak, first 10 ns of a 1 A TLP with 0.2 ns edges (own row)
-     - at most 5.0
-     - 4.586
+     - at most 5
+     - 4.539
      - V
      - ff_hot
      - extracted
    * - Pad voltage, 1 A TLP from PAD to VSS (own row)
      - at most 5.5
-     - 5.301
+     - 5.320
+     - V
+     - ss_cold
+     - extracted
+   * - Rail peak under a slow charge, 1 and 100 mV/ns (own row)
+     - at most 4.5
+     - 4.000
+     - V
+     - ss_cold, 10 nF, 1 mV/ns
+     - extracted
+   * - Rail peak under a slow charge, 10 mV/ns (own row)
+     - at most 4.5
+     - 4.157
+     - V
+     - ss_cold, 10 nF, 10 mV/ns
+     - extracted
+   * - Trigger level, 1 V/us ramp, ss, -40 C (own row)
+     - at most 4.1
+     - 4.001
      - V
      - ss_cold
      - extracted
 
 The standby figures include ngspice's minimum conductance across each
 junction of the extracted BigFET, whose 1000 fingers are merged into one
-device, about 1.8 nA at 1.8 V. It is not a device leak. The on ratio on
-10 nF misses its row at every corner (0.48 to 0.61, failure note 1.21) and
-is listed on signoff/pending. The pad cell's own configuration holds the
-rail and the gate of the pad zap on the drawn cell alone (0.171 V above the
-rail at worst). Its LVS is open for a Magic read-back fault of the
-native-threshold diodes, listed on signoff/pending, and its extraction is
-checked against the schematic by signoff's pex check instead.
+device, about 1.8 nA at 1.8 V. It is not a device leak. The level path's
+stack draws about 30 nA of the 42 nA at ff, 85 C, against a design budget
+of 50 nA for the whole macro. The on ratio on 10 nF misses its row at every
+corner (0.47 to 0.55, failure note 1.21) and is listed on signoff/pending.
+The pad cell's own configuration holds the rail and the gate of the pad zap
+on the drawn cell alone (0.171 V above the rail at worst). Its LVS is open
+for a Magic read-back fault of the native-threshold diodes, listed on
+signoff/pending, and ``make pad-lvs`` reads the same GDS back with its
+hierarchy and requires netgen's unique match in its stead.
 
 Other figures from the same run are listed below, at tt.
 
 ================================================================  ==============  ======
 Figure                                                            tt              Unit
 ================================================================  ==============  ======
-Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      4.01            V
-Rail peak over the first 10 ns, worst (ss_cold)                   4.19            V
-Node A during the 1 A pulse (30 to 90 ns)                         0.87            V
-Coupling gain at 50 MHz (0.369 to 0.424 over the corners)         0.407
-Holding-loop crossover, 1 pF / 1 nF / 10 nF                       86 / 27 / 15    MHz
-Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    88 / 96 / 53    deg
-Rail peak, 0.2 ns edges, 2 A (6.40 to 6.99 V over the corners)    6.72            V
-Clamp peak during the glitch, 1 pF / 1 nF                         415 / 697       mA
-Clamp peak during the 2 ns power-on edge                          36.6            mA
-Charge of the first 100 ns of the power-on edge                   0.169           nC
-Pad voltage at 1 A from PAD                                       4.86            V
+Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      4.05            V
+Rail peak over the first 10 ns, worst (ss_cold)                   4.15            V
+Node A during the 1 A pulse (30 to 90 ns)                         0.89            V
+Coupling gain at 50 MHz (0.372 to 0.425 over the corners)         0.409
+Node A time constant, Rn times its capacitance (25.8 to 38.5 ns)  30.5            ns
+Holding-loop crossover, 1 pF / 1 nF / 10 nF                       82 / 77 / 23    MHz
+Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    88 / 50 / 57    deg
+Rail peak, 0.2 ns edges, 2 A (6.34 to 6.94 V over the corners)    6.65            V
+Clamp peak during the glitch, 1 pF / 1 nF                         372 / 623       mA
+Clamp peak during the 2 ns power-on edge                          36.0            mA
+Charge of the first 100 ns of the power-on edge                   0.158           nC
+Pad voltage at 1 A from PAD                                       4.87            V
+Trigger level on a 1 V/us ramp (2.94 to 4.00 V over the corners)  3.46            V
 ================================================================  ==============  ======
 
 The power-on charge is the supply charge from the start of the 2 ns edge
-to 100 ns later. It is 0.085 to 0.63 nC over the corners (0.63 nC at
+to 100 ns later. It is 0.082 to 0.55 nC over the corners (0.55 nC at
 ff_hot_phi), of which the BigFET carries all but the domain's and the
-macro's own charging. The kit's clamp is compared in section 8.
+macro's own charging. The kit's clamp is compared in section 8. The
+trigger level is the rail at which the clamp current first passes 10 mA
+on a 1 V/us ramp through 1 Ohm (``level`` testbench, run at the five
+corners with ``signoff sim`` at the same commit). It lies above the
+holding voltage at every corner, by 0.10 V at ff, 85 C.
 
 
 6 Typical curves
@@ -332,11 +386,11 @@ date, commit and view, and so does each picture's caption.
 -------------------------------
 
 The picture below is from ``make tlp-iv`` (runs/tlp_iv.txt, commit
-118c336), with the detector, the BigFET and the pad cell extracted. Each
+e521995), with the detector, the BigFET and the pad cell extracted. Each
 point is a 100 ns pulse from 50 Ohm into VDD with a 1 pF domain, its
 current and rail the means from 30 to 90 ns. Up to 1.3 to 1.5 A, depending
-on the corner, the latch regulates node A, and the rail rises by 0.19 to
-0.25 V from 0.1 A to 1 A. Beyond that node A reaches VSS, the BigFET is
+on the corner, the latch regulates node A, and the rail rises by 0.17 to
+0.23 V from 0.1 A to 1 A. Beyond that node A reaches VSS, the BigFET is
 fully driven, and the rail climbs with a slope of about 1.7 Ohm.
 
 .. image:: tlp_iv.png
@@ -347,25 +401,25 @@ The table below gives the rail at 1 A and 2 A and its peak in the first
 ==========  ==========  ===========  ==========  ===========
 Corner      1 A, mean   1 A, peak    2 A, mean   2 A, peak
 ==========  ==========  ===========  ==========  ===========
-tt          3.304 V     4.011 V      3.975 V     5.140 V
-ss_hot      3.057 V     3.962 V      4.287 V     5.471 V
-ff_hot      3.011 V     3.805 V      3.990 V     5.151 V
+tt          3.316 V     4.053 V      3.971 V     5.239 V
+ss_hot      3.074 V     4.019 V      4.283 V     5.559 V
+ff_hot      3.020 V     3.889 V      3.986 V     5.240 V
 ==========  ==========  ===========  ==========  ===========
 
 The peak comes before the latch has pulled node A down, while the BigFET is
 driven only by the coupled part of the edge. It passes 5.0 V, the budget
-for the thin oxide of the BigFET, Mn and the protected domain, from 1.8 A
-at ss_hot (5.08 V) and from 2 A at tt and ff_hot. The macro is rated for
-1 A, where the peak is 4.19 V at worst with 2 ns edges (ss_cold) and
-4.59 V with 0.2 ns edges (ff_hot, section 5).
+for the thin oxide of the BigFET, Mn and the protected domain, from 1.7 A
+at ss_hot (5.00 V) and from 1.9 A at tt and ff_hot. The macro is rated for
+1 A, where the peak is 4.15 V at worst with 2 ns edges (ss_cold) and
+4.54 V with 0.2 ns edges (ff_hot, section 5).
 
 6.2 The 1 A pulse
 -----------------
 
 The picture below is from ``make waveforms`` (runs/waveforms.txt, commit
-ca189d6), at tt, with the detector, the BigFET and the pad cell extracted.
-The rail overshoots to 4.01 V while node A is coupled up and B rises, then
-settles at 3.30 V as Mn and the fast path pull A to 0.87 V. The shaded band
+f8bd8b8), at tt, with the detector, the BigFET and the pad cell extracted.
+The rail overshoots to 4.05 V while node A is coupled up and B rises, then
+settles at 3.32 V as Mn and the fast path pull A to 0.89 V. The shaded band
 is the 30 to 90 ns window of the rows. At the end of the pulse the falling
 rail couples A below VSS, and A recovers through Rn.
 
@@ -375,12 +429,12 @@ rail couples A below VSS, and A recovers through Rn.
 ---------------------------
 
 The picture below is from the same run. The 2 ns power-on edge to 1.98 V
-couples the BigFET on for a few nanoseconds (37 mA peak, 0.17 nC in the
+couples the BigFET on for a few nanoseconds (36 mA peak, 0.16 nC in the
 first 100 ns), but the rail never passes the holding voltage, so the latch
 never sets, and the current is 11 uA 100 ns after the edge. The 3.0 V
 glitch lifts the rail above the holding voltage, so the clamp latches and
 draws about 0.4 A from the 4.7 Ohm supply, and releases when the glitch
-ends. Its current is under 2 uA 300 ns after the glitch ends.
+ends. Its current is under 1 uA 300 ns after the glitch ends.
 
 .. image:: poweron_glitch.png
 
@@ -388,7 +442,7 @@ ends. Its current is under 2 uA 300 ns after the glitch ends.
 ---------------------------------------
 
 The picture below is from ``make standby-temp`` (runs/standby_temp.txt,
-commit 118c336). The figure is that of the standby row: the mean supply
+commit e521995). The figure is that of the standby row: the mean supply
 current over the last 1 us of a 10 us ramp to the supply and a 10 us hold,
 with PAD at VSS. It is given with the blocks extracted and on their
 schematics.
@@ -399,22 +453,24 @@ schematics.
 Temperature     tt 1.8 V,          ff 1.98 V,         tt 1.8 V / ff 1.98 V,
                 extracted          extracted          schematic
 ==============  =================  =================  ====================
--40 C           1.88 nA            2.21 nA            0.046 / 0.17 nA
-27 C            1.96 nA            2.25 nA            0.096 / 0.22 nA
-85 C            4.24 nA            5.88 nA            2.28 / 3.76 nA
+-40 C           2.16 nA            2.46 nA            0.20 / 0.30 nA
+27 C            2.71 nA            3.21 nA            0.56 / 0.90 nA
+85 C            12.1 nA            42.3 nA            10.3 / 39.7 nA
 ==============  =================  =================  ====================
 
 Of the extracted figures, 1.80 nA at 1.8 V and 1.98 nA at 1.98 V are
 ngspice's minimum conductance of 1e-12 S across the drain junction of each of
 the 1000 merged BigFET fingers, which is not a device leak. The schematic
 simulates the BigFET as ten rows and carries a hundredth of it. Without it
-the macro draws well under 1 nA up to 40 C and about 2.4 to 3.9 nA at 85 C.
+the macro draws about 1 nA up to 27 C and 10 to 40 nA at 85 C, most of it
+in the level path's junction stack, which draws about 30 nA at 1.98 V,
+85 C (failure note 1.27).
 
 6.5 Domain capacitance
 ----------------------
 
 The picture below is from ``make cdomain-sweep`` (runs/cdomain_sweep.txt,
-commit 118c336), with the detector, the BigFET and the pad cell extracted.
+commit e521995), with the detector, the BigFET and the pad cell extracted.
 The domain capacitance on VDD runs from 1 pF to 10 nF. Behind 50 Ohm a
 domain above about 2 nF reaches the holding voltage only after the 10 ns at
 which the locked rows' fixed windows begin, so here every window starts a
@@ -433,30 +489,34 @@ The table below lists the sweep's figures at the corner that binds each.
 Domain      Rail at 1 A,  On ratio,        Ripple,           After the glitch,
             ss_cold       ss_cold          ss_cold           ff_hot_phi
 ==========  ============  ===============  ================  ==================
-1 pF        3.626 V       0.998            0.58 %            1.39 uA
-100 pF      3.626 V       0.998            0.58 %            1.38 uA
-1 nF        3.627 V       0.933            1.18 %            1.34 uA
-2 nF        3.627 V       0.883            1.52 %            1.30 uA
-5 nF        3.625 V       0.789            2.79 %            0.68 uA
-10 nF       3.613 V       0.537            4.57 %            126 uA
+1 pF        3.644 V       0.998            0.75 %            4.09 uA
+100 pF      3.644 V       0.998            0.74 %            5.20 uA
+1 nF        3.645 V       0.949            0.34 %            7.23 uA
+2 nF        3.646 V       0.915            0.53 %            6.98 uA
+5 nF        3.648 V       0.907            1.21 %            10.1 uA
+10 nF       3.651 V       0.510            0.94 %            8.99 uA
 ==========  ============  ===============  ================  ==================
 
 The rail at 1 A does not depend on the domain, and the holding loop
-settles within 5 % at every corner up to 10 nF, where it peaks at 4.6 %
-(ss_cold). Up to 5 nF the clamp takes the holding pulse over promptly (on
-ratio 0.79 or more). With 10 nF it takes over more slowly, 0.48 to 0.61,
-against the project's own 0.8 (failure note 1.21). The glitch current at
-10 nF is the domain still discharging into the supply through 4.7 Ohm, and
-the BigFET carries a fraction of a microampere of it. On large domains at
-tt and ss_cold the glitch is filtered so much that the clamp does not fire.
-The sweep runs at the sign-off corners. At -40 C with low passives, a
-crossing, a 10 nF domain fires the latch late (section 10.2).
+settles within 1.6 % at the sweep's corners up to 10 nF (2.0 % at ss_hot
+and 4.5 % at the -40 C crossing with low passives, section 5 and
+runs/crossings.txt). Up to 5 nF the clamp takes the holding pulse over
+promptly (on ratio 0.90 or more). With 10 nF it takes over more slowly,
+0.51 to 0.53 here and 0.47 to 0.55 over the sign-off corners, against the
+project's own 0.8 (failure note 1.21). The glitch current is the supply
+current 300 ns after the glitch ends: the BigFET carries under 0.7 uA of
+it, the domain's own discharge up to 4 uA at 5 nF, and the rest is node A
+and node F settling back through Rn and Ri after the latch releases
+(failure note 1.30). It passes 10 uA only at 5 nF at ff_hot_phi (10.1 uA),
+where no row holds it. On large domains at tt and ss_cold the glitch is
+filtered so much that the clamp does not fire. The sweep runs at three of
+the sign-off corners, tt, ss_cold and ff_hot_phi.
 
 6.6 Rail of twenty clamps
 -------------------------
 
 The picture below is from ``make rail`` (runs/rail_of_twenty.txt, commit
-118c336). It is the behavioural model of section 7, fitted afresh at tt and
+f8bd8b8). It is the behavioural model of section 7, fitted afresh at tt and
 ss_hot to the extracted detector and BigFET, with twenty clamps at a 200 um
 pitch on a VDD bus of metal 5 over a VSS bus of metal 4, both 20 um wide.
 Each segment is 10 squares, 0.29 Ohm (VDD) and 0.47 Ohm (VSS) at tt, with
@@ -474,22 +534,22 @@ and at the far end (clamp 20).
 Case                       Zapped      Rail at the pad,  Far end,
                            share       peak / mean       peak / mean
 =========================  ==========  ================  ================
-1 A TLP, end, tt           80.4 %      3.402 / 3.271 V   3.072 / 3.065 V
-1 A TLP, middle, tt        67.3 %      3.419 / 3.241 V   3.080 / 3.070 V
-1 A TLP, end, ss_hot       81.8 %      3.145 / 3.023 V   2.763 / 2.756 V
-1 A TLP, middle, ss_hot    69.4 %      3.150 / 2.985 V   2.770 / 2.762 V
-2 kV HBM, end, tt          79.1 %      3.316 V peak      3.074 V peak
-2 kV HBM, middle, tt       65.3 %      3.295 V peak      3.079 V peak
-2 kV HBM, end, ss_hot      80.9 %      3.087 V peak      2.766 V peak
-2 kV HBM, middle, ss_hot   67.8 %      3.034 V peak      2.769 V peak
+1 A TLP, end, tt           81.9 %      3.435 / 3.294 V   3.113 / 3.104 V
+1 A TLP, middle, tt        69.4 %      3.453 / 3.268 V   3.119 / 3.109 V
+1 A TLP, end, ss_hot       83.0 %      3.181 / 3.046 V   2.805 / 2.797 V
+1 A TLP, middle, ss_hot    71.1 %      3.184 / 3.012 V   2.811 / 2.803 V
+2 kV HBM, end, tt          80.5 %      3.335 V peak      3.116 V peak
+2 kV HBM, middle, tt       67.3 %      3.316 V peak      3.118 V peak
+2 kV HBM, end, ss_hot      82.0 %      3.104 V peak      2.810 V peak
+2 kV HBM, middle, ss_hot   69.5 %      3.065 V peak      2.810 V peak
 =========================  ==========  ================  ================
 
-Because a latched clamp holds the rail on a line of 0.16 to 0.29 Ohm,
+Because a latched clamp holds the rail on a line of 0.18 to 0.26 Ohm,
 flatter than one bus segment, the clamp at the zap carries most of the
 current and every other clamp latches and holds its part of the rail near
 the holding voltage. The far end sees the holding voltage, not the zapped
-pad's rail. The shares of the second and third clamp add about 19 % (end)
-and 31 % (middle, both sides). The holding line is steeper than before the
+pad's rail. The shares of the second and third clamp add about 17 % (end)
+and 29 % (middle, both sides). The holding line is steeper than before the
 fast path was added, so the neighbours take a larger share than the 10 and
 20 % of the earlier design.
 
@@ -500,16 +560,65 @@ both, from the same record.
 ==========================  ============  =========  ===========
 Figure                      Transistors   Model      Difference
 ==========================  ============  =========  ===========
-Share of clamp 1            80.73 %       80.42 %    -0.32 point
-Share of clamp 2            14.88 %       15.86 %    +0.99 point
-Share of clamp 3            4.39 %        3.72 %     -0.67 point
-Rail at the pad, mean       3.271 V       3.272 V    +0.02 %
-Rail at the pad, peak       3.429 V       3.550 V    +3.5 %
-Far end, mean               3.093 V       3.096 V    +0.11 %
-Far end, peak               3.109 V       3.373 V    +8.5 %
+Share of clamp 1            81.21 %       81.93 %    +0.72 point
+Share of clamp 2            13.87 %       14.87 %    +1.00 point
+Share of clamp 3            4.92 %        3.21 %     -1.72 point
+Rail at the pad, mean       3.292 V       3.294 V    +0.06 %
+Rail at the pad, peak       3.362 V       3.578 V    +6.4 %
+Far end, mean               3.114 V       3.134 V    +0.65 %
+Far end, peak               3.132 V       3.406 V    +8.7 %
 ==========================  ============  =========  ===========
 
 The HBM cases were not run on transistors.
+
+6.7 Slow charges
+----------------
+
+A charge that raises the rail more slowly than about 0.1 V/ns leaves node A
+following the rail, so the edge trigger never fires, and above the holding
+voltage the unlatched state is stable too. The level path starts the latch
+on amplitude alone. Its level, the rail at which the clamp current first
+passes 10 mA on a 1 V/us ramp, is 2.94 V at ff, 85 C, 3.46 V at tt and
+4.00 V at ss, -40 C (``level`` testbench at the five corners, extracted,
+commit a35c2ec), and 2.94 to 3.99 V over the crossings (runs/crossings.txt).
+It lies above the holding voltage at every corner, so a latch that it
+starts can hold.
+
+The slow-charge testbench charges the unpowered domain from 50 V through
+the resistor that gives 1, 10 or 100 mV/ns on 1 nF or 10 nF, and holds the
+source on for 6 V of unclamped charge plus 2 us. The table below gives the
+rail's peak over the run, the least and the greatest over the five corners,
+from the run of section 5. The limit of both rows is 4.5 V, the 2 A
+stretch rail of the specification, because the same thin oxide stands
+across it.
+
+==========  ==========  ==================  ==================
+Domain      Rate        Peak, least         Peak, greatest
+==========  ==========  ==================  ==================
+1 nF        1 mV/ns     2.898 V             3.969 V (ss_cold)
+1 nF        10 mV/ns    3.116 V             4.123 V (ss_cold)
+1 nF        100 mV/ns   2.827 V             3.546 V (ss_cold)
+10 nF       1 mV/ns     2.935 V             4.000 V (ss_cold)
+10 nF       10 mV/ns    3.157 V             4.157 V (ss_cold)
+10 nF       100 mV/ns   3.284 V             3.901 V (ss_cold)
+==========  ==========  ==================  ==================
+
+At 100 mV/ns the edge trigger fires first, at a lower rail. Below it the
+level path fires, and the rail overshoots the level by 0.15 to 0.2 V at
+10 mV/ns while the latch takes the charge over. At the crossings the peak
+is 4.22 V at worst (ss, -40 C with low passives, 10 nF at 100 mV/ns, where
+the edge trigger is slowest).
+
+The picture below is from ``make slow-charge`` (runs/slow_charge.txt,
+commit f8bd8b8), at tt and ss_cold, with the detector, the BigFET and the
+pad cell extracted. A source of 100 mA into 10 nF fires the latch at
+3.63 V (tt) and 4.14 V (ss_cold), and the latch then holds the rail at
+3.16 and 3.51 V for as long as the source lasts. A source of 1 mA into
+1 nF is too weak to hold the latch, and the clamp never fires: the level path turns the BigFET on just enough to carry the source
+(0.66 to 0.71 mA into the BigFET) and holds the rail at the level, 3.39 V
+at tt and 3.95 V at ss_cold, without cycling.
+
+.. image:: slow_charge.png
 
 7 Behavioural model
 ===================
@@ -569,30 +678,32 @@ V_fet, R_fet      line through pulses at 1.5 and 2 A
 V_trig, t_latch   fixed at 0.7 V and 1 ns
 ================  ============================================================
 
-The parameters at each corner from the run of section 5 (commit 3453fad)
+The parameters at each corner from the run of section 5 (commit a35c2ec)
 are listed below.
 
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
 Corner         G      τ (ns)  C_in    Leak    V_h     R_on     V_fet   R_fet    Rail,   Rail,   Error
                               (pF)    (nA)    (V)     (Ohm)    (V)     (Ohm)    trans.  model   (%)
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
-tt             0.427  36.6    7.41    2.35    3.089   0.226    1.753   1.109    3.304   3.320   0.48
-ss_cold        0.421  42.8    7.75    2.00    3.453   0.159    3.078   0.419    3.625   3.619   0.16
-ss_hot         0.396  43.0    7.59    3.50    2.782   0.291    0.935   1.675    3.057   3.086   0.93
-ff_hot         0.444  31.2    7.09    5.96    2.765   0.274    1.056   1.466    3.011   3.047   1.19
-ff_hot_phi     0.399  46.1    7.27    5.95    2.728   0.253    0.962   1.501    2.962   2.989   0.92
+tt             0.429  37.2    7.50    3.10    3.129   0.200    1.809   1.080    3.316   3.334   0.52
+ss_cold        0.422  43.4    7.84    2.31    3.475   0.185    3.151   0.382    3.645   3.666   0.58
+ss_hot         0.398  43.6    7.69    5.35    2.824   0.263    0.939   1.671    3.074   3.098   0.77
+ff_hot         0.446  31.7    7.19    42.40   2.806   0.228    1.064   1.460    3.020   3.041   0.68
+ff_hot_phi     0.401  46.9    7.37    32.94   2.774   0.224    0.975   1.492    2.981   3.005   0.82
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
 
 The leak is the standby current at the corner's supply, and g_leak is that
 current over the supply. The rails are the means from 30 to 90 ns of the
 1 A pulse on the transistors and on the model, and the error is the row
-model_rail_1a. The model's rail is within 1.2 % of the transistors' at
+model_rail_1a. The model's rail is within 0.9 % of the transistors' at
 every corner, against the specification's 10 %. V_fet and R_fet rest on two
 pulses. At ss_cold the 1.5 A and 2 A pulses still lie near the holding line,
-so they come out as 3.08 V and 0.42 Ohm there. They matter only above about
+so they come out as 3.15 V and 0.38 Ohm there. They matter only above about
 1.2 A. The holding line is about twice as steep as before the fast path was
-added (0.16 to 0.29 Ohm), because the loop's low-frequency gain was lowered
-to 6 to 8 (15 to 18 dB, section 5) for the 10 nF domain.
+added (0.18 to 0.26 Ohm), because the loop's low-frequency gain was lowered
+to 6 to 8 (15 to 18 dB) for the 10 nF domain. The model has no level
+trigger: it fires only on the coupled drive, so it does not show how a
+slow charge is clamped.
 
 7.3 Limits of the model
 -----------------------
@@ -602,9 +713,9 @@ The model covers positive stress from VDD to VSS. It has no reverse diode
 no pad cell, and no temperature input, since a corner enters only through
 its fit. V_trig and t_latch are not fitted, so the first nanoseconds of a
 pulse are not held to the transistors. In the rail check of section 6.6 the
-model's peak at the zapped clamp is 3.5 % high and at the far end 8.5 %
-high, while the mean rails agree within 0.2 %. The model does not show the few
-nanoseconds of coupled current on a power-on edge (37 mA peak at tt), nor
+model's peak at the zapped clamp is 6.4 % high and at the far end 8.7 %
+high, while the mean rails agree within 0.7 %. The model does not show the few
+nanoseconds of coupled current on a power-on edge (36 mA peak at tt), nor
 the dip of the rail when node A is coupled below VSS by a fast falling edge.
 The smooth edges of the latch let a latched model clamp carry up to about
 10 mA (at tt) in the last 20 mV below V_h before the latch drops.
@@ -622,7 +733,7 @@ coupling and holding line are fitted with the path in place.
 
 The kit's RC-triggered clamp sky130_fd_io__top_lvclamp was run on the same
 stimuli by ``make kit-comparison`` (runs/kit_clamp_comparison.txt, commit
-4ceba71) at the five corners. It is instantiated from the kit's own netlist
+e521995) at the five corners. It is instantiated from the kit's own netlist
 and simulated on the same models. That netlist carries no wiring resistance
 and no junction areas. abeclamp runs with its detector, BigFET and pad cell
 extracted, and the kit clamp alone. Its port ogc_lvc connects to no device
@@ -639,35 +750,35 @@ are printed by the same power-on testbenches of that run.
      - kit clamp
      - Limit
    * - Standby current, tt, 1.8 V
-     - 1.96 nA
+     - 2.71 nA
      - 1.59 nA
      - 200 nA, both met
    * - Standby current, ff, 1.98 V, 85 C
-     - 5.88 nA
+     - 42.3 nA
      - 280 nA
      - 5 uA, both met
    * - Supply current from 100 ns after a 2 ns power-on
-     - 8.0 to 20.2 uA
+     - 8.4 to 20.0 uA
      - 386 to 431 mA
      - 100 uA, kit missed at every corner
    * - Clamp peak during the power-on edge
-     - 21 to 75 mA
+     - 21 to 74 mA
      - 386 to 431 mA
      -
    * - Supply charge, first 100 ns of the power-on edge
-     - 0.085 to 0.63 nC
+     - 0.082 to 0.55 nC
      - 38.0 to 42.4 nC
      -
    * - Supply current from 300 ns after the glitch, 1 pF and 1 nF
-     - 0.62 to 1.83 uA
+     - 0.46 to 7.23 uA
      - 0.06 to 0.20 uA
      - 10 uA, both met
    * - Rail at 1 A, mean of 30 to 90 ns
-     - 2.96 to 3.63 V
+     - 2.98 to 3.65 V
      - 2.31 to 2.62 V
      - 4.0 V, both met
    * - Rail peak, 0 to 10 ns of the 1 A pulse
-     - 3.77 to 4.19 V
+     - 3.82 to 4.15 V
      - 2.33 to 2.65 V
      -
    * - Area
@@ -685,8 +796,9 @@ nanoseconds, under 0.7 nC, and never latches, because the rail stays below
 its holding voltage. The kit's clamp holds the rail 0.3 to 1.3 V lower at
 1 A, part of which is the 0.19 Ohm of BigFET contacts and straps that
 abeclamp carries and the kit's netlist leaves out, and it overshoots far
-less in the first 10 ns. It also leaks about 50 times more at ff, 85 C,
-though both are far inside the limit. Its area is about two fifths of
+less in the first 10 ns. It also leaks about 7 times more at ff, 85 C,
+where abeclamp's level path draws most of its 42 nA, though both are far
+inside the limit. Its area is about two fifths of
 abeclamp's.
 
 9 Layout
@@ -695,12 +807,12 @@ abeclamp's.
 The detector, the BigFET and the pad cell are drawn by Magic scripts under
 layout/ and rendered from their GDS by layout/render.py (``make pictures``).
 Areas are bounding boxes, from the scripts' printout and signoff's area
-figure at commit 3453fad.
+figure at commit a35c2ec.
 
 ==================  ===============  ==========  ============================
 Block               Size (um)        Area (um2)  Source
 ==================  ===============  ==========  ============================
-abeclamp_detector   112.3 x 71.0     7977        drawn (5672 before the fast path)
+abeclamp_detector   112.3 x 71.0     7977        drawn, level path under Ct (5672 before the fast path)
 abeclamp_bigfet     128.0 x 73.0     9344        drawn (6935 with one licon column)
 abeclamp_pad        84.4 x 58.6      4946        drawn
 ==================  ===============  ==========  ============================
@@ -736,8 +848,8 @@ and Msw sit beside GATE, and the ports are labelled on metal 3.
 ---------------------------
 
 A clamp conducts a zap at its own pads. Because a latched clamp holds the
-rail on a line of 0.16 to 0.29 Ohm, flatter than a few hundred milliohms of
-bus, the clamp at the zapped pad takes about 65 to 80 % of the current and
+rail on a line of 0.18 to 0.26 Ohm, flatter than a few hundred milliohms of
+bus, the clamp at the zapped pad takes about 67 to 83 % of the current and
 the others on the bus hold the rail near the holding voltage (section 6.6).
 Place one clamp beside each supply pad of the domain, with its VDD and VSS
 straps taken straight to the pad's bus. The bus between pad and clamp adds
@@ -750,31 +862,45 @@ sits.
 ---------------------
 
 The holding loop is damped by its fast path and holds a phase margin of
-51.6 deg or more at 1 pF, 1 nF and 10 nF at every corner (section 5). With
-up to 5 nF the rail settles within 5 % and the clamp takes over a pulse
-promptly at every corner and at every crossing of the specification's
-ranges. With 10 nF it settles within 4.6 % at the five corners, but it
-takes the pulse over more slowly (on ratio 0.48 to 0.61 against the
-design's own 0.8), and at -40 C with low passives (a crossing) the slow
-ramp of a 10 nF rail fires the latch only at about 5.4 V, over the 5.0 V
-oxide budget. The macro is therefore rated for 5 nF of decoupling on the
-domain. A large domain also filters a supply glitch so
-that the clamp never fires, which is harmless.
+46 deg or more at 1 pF, 1 nF and 10 nF at every corner and crossing
+(section 5, runs/crossings.txt). With up to 10 nF on the domain the
+holding pulse's rail settles within 5 % at every corner and at every
+crossing of the specification's ranges (4.5 % at worst, ss, -40 C with low
+passives), and the rail stays below the 4.5 V of the slow-charge rows. The
+clamp takes a pulse into 10 nF over more slowly than the design's own on
+ratio of 0.8 asks (0.47 to 0.55 at the corners). At -40 C with low
+passives a 10 nF rail rises too slowly for the edge trigger, and the level
+path fires the latch at about 4.3 V, about 15 ns later than the on ratio's
+window allows, so the on ratio reads near 0 there while the ripple is met.
+The macro is rated for 10 nF of decoupling with that slower take-over, and
+for 5 nF where a pulse must be taken over at once: at 5 nF the on ratio is
+0.91 or more at tt, ss_cold and ff_hot_phi (section 6.5) and 0.90 or more
+at the -40 C crossings (ss with low passives, sf, fs), run once by
+``signoff sim`` on the extracted core at commit e521995. A large domain also filters a supply
+glitch so that the clamp never fires, which is harmless.
 
 10.3 Supply events
 ------------------
 
 The clamp stays off on a supply edge as fast as 2 ns as long as the rail
-stays below the holding voltage, 2.80 V at ff, 85 C. A supply overshoot
-above that on a fast edge fires the clamp, which then draws about 0.5 A
-from a 4.7 Ohm supply until the overshoot ends, and releases within 300 ns
-(under 2 uA 300 ns after the glitch at every corner). A regulator's
-overshoot on the domain must stay below 2.8 V with a margin. While the clamp is latched, the active secondary Msw ties the sensor
-gate to the rail, so the sensor input reads near the rail during the event.
-A 2 A pulse with 0.2 ns edges on the powered rail leaves the rail within
-3.1 mV of the supply 30 ns after its falling edge (own row of section 5).
-A 1 A pulse with 0.2 ns edges peaks at 4.59 V at worst in its first
-nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
+stays below the holding voltage, 2.84 V at ff, 85 C, and below the level,
+2.94 V there. A supply overshoot above that fires the clamp, on a fast
+edge or a slow one, which then draws about 0.5 A from a 4.7 Ohm supply
+until the overshoot ends, and releases within 300 ns (under 7.5 uA 300 ns
+after the glitch at every corner and crossing). A regulator's overshoot on
+the domain must stay below 2.8 V with a margin. While the clamp is
+latched, the active secondary Msw ties the sensor gate to the rail, so the
+sensor input reads near the rail during the event. A 2 A pulse with 0.2 ns
+edges on the powered rail leaves the rail within 10.6 mV of the supply
+30 ns after its falling edge (own row of section 5, crossings included). A
+1 A pulse with 0.2 ns edges peaks at 4.76 V at worst in its first
+nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.3 to 7.0 V.
+
+A charge that raises the rail slowly, such as an ESD event into a domain
+behind its own decoupling, is clamped by the level path once the rail
+passes 2.94 to 4.00 V (section 6.7). A source too weak to hold the latch
+is held at the level by the level path without a latch, and the rail
+stays there while the source lasts.
 
 10.4 What the macro does not protect
 ------------------------------------
@@ -790,7 +916,7 @@ nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
   figure of section 6.6 comes from the behavioural model.
 - A 2 A pulse peaks above 5.0 V for the first few nanoseconds, and one
   with 0.2 ns edges at up to 7.0 V (section 5).
-- The pad holds 5.3 V at worst at 1 A from PAD (ss, -40 C), against the
+- The pad holds 5.32 V at worst at 1 A from PAD (ss, -40 C), against the
   5.5 V rating of its down diode. On a positive pad zap 23 to 27 % of
   the current leaves the up diode as substrate current of its vertical
   PNP (section 10.5).
@@ -800,14 +926,14 @@ nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.4 to 7.0 V.
 
 During a 1 A zap from PAD to VSS the current runs through the up diode
 into VDD and through the rail clamp. The pad then sits at the rail plus the
-up diode's drop and its 0.54 Ohm of contacts: 4.40 to 5.30 V over the
+up diode's drop and its 0.54 Ohm of contacts: 4.42 to 5.32 V over the
 corners (pad_voltage, section 5). The down diode stands reverse-biased
 across that voltage, so the pad is held to its 5.5 V rating. The up diode
 is also the emitter of a vertical PNP whose collector is the substrate.
 ``make pad-substrate`` (runs/pad_substrate.txt) places kit pnp_05v5
 devices beside the up diode in proportion to its area (26 of 3.4 x 3.4 um
 for its 300 um2) and gives 226 to 268 mA of substrate current at 1 A, 23 to
-27 % of the pad current (commit 474c7ae, extracted blocks, tt, ss_cold,
+27 % of the pad current (commit f8bd8b8, extracted blocks, tt, ss_cold,
 ss_hot and ff_hot).
 The p+ ring on VSS round the up diode collects these holes, and the
 n-well ring on VDD round the down diode collects the electrons of a

@@ -384,12 +384,15 @@ With the level path in place the holding loop's phase margin at 10 nF fell
 from 52.4 to 43.2 deg at ff, 85 C (schematic), under the 45 deg row. The
 latched rail there, 2.96 V at 0.74 A, is right at the level, so the level
 path conducted and added a path with a slow pole (1 MOhm into the
-pull-down's gate) to the loop. Ms, in series with the pull-down and gated
-by F, opens the path once Mi has pulled F low, and the margin came back to
-52.4 deg.
+pull-down's gate) to the loop. A series device Ms gated by F opened the
+path once Mi pulled F low, and the margin came back to 52.4 deg. Once Mc
+held F near VDD (note 1.29), that nfet no longer opened, and the extracted
+core missed heavy_domain_settled at ff, 85 C (5.5 %). Ms is now a pfet
+gated by B, which conducts while B sits at VSS and opens once the latch
+holds, because A then sits within a threshold of B.
 
-1.29 A 10 nF domain at -40 C with low passives still rings
-----------------------------------------------------------
+1.29 A 10 nF domain at -40 C with low passives rang
+---------------------------------------------------
 
 At ss, -40 C with low passives and fs, -40 C, the 40 V holding pulse into
 10 nF rises at about 0.07 V/ns, too slowly for the edge trigger there. The
@@ -397,12 +400,27 @@ level path fires the latch at about 4.3 V, 0.75 V above the holding
 voltage. B swings to 1.7 V, Mi pulls F down by 3.6 V, Cf kicks node A to
 0.5 V and the BigFET dumps 1.7 A, so the rail falls 0.3 V below the
 holding voltage before it settles (11.7 % and 11.1 % ripple, schematic).
-Three recorded attempts (runs/heavy_domain_cold_attempt1.txt to
-attempt3.txt) tried degenerating Mi, clamping F with a diode-connected PMOS,
-and limiting Mn's pull or B's swing. The F clamp Mc (4 um) is kept,
-because it keeps Mi in saturation while latched and so raises the 10 nF
-phase margin at every corner. It leaves 7.4 % and 5.6 % at the two
-crossings on the schematic, and the row stays on signoff/pending.
+Four recorded attempts (runs/heavy_domain_cold_attempt1.txt to
+attempt4.txt) tried degenerating Mi, clamping F with a diode-connected
+PMOS, limiting Mn's pull or B's swing, and gating the level path by B. The
+F clamp Mc (4 um), which keeps Mi in saturation while latched, and the
+B-gated pfet Ms of note 1.28 are kept together: the ripple at the two
+crossings is 4.5 % and 3.5 % on the extracted core. The on ratio there
+stays near 0, because the latch fires from the level about 15 ns after the
+rail's reach, and stays on signoff/pending.
+
+1.30 Node A settles more slowly after a glitch
+----------------------------------------------
+
+With Mc and the level path drawn, the supply current 300 ns after the
+glitch rose from 1.8 uA to 7.2 uA at ff, 85 C with high passives and 1 nF
+(extracted), and to 10.1 uA at 5 nF in the domain sweep, where no row
+holds it. The BigFET carries under 0.7 uA of it. The rest is node A coming
+back to VDD through Rn after the latch releases, which lifts F above VDD
+through Cf, and both settle over about a microsecond (7.2 uA at 555 ns,
+0.5 uA at 1 us). On the schematic the same case gives 2.2 uA, so the
+extracted wiring on A and F slows it. The glitch row is met with 7.4 uA at
+worst over the corners and crossings, against 10 uA. No fix was tried.
 
 2 Failures of the 3.3 V variant
 ===============================

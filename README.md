@@ -3,8 +3,9 @@
 abeclamp is a power-rail ESD clamp macro for the 1.8 V analog domain of an
 image-sensor chip on SKY130, with one sensor-input pad cell. It holds the rail
 at or below 4.0 V while it sinks a 1 A, 100 ns transmission-line pulse,
-ignores fast power-on edges and supply glitches once they end, and leaks
-under 10 nA in standby at every corner. The datasheet, doc/datasheet.rst,
+ignores fast power-on edges and supply glitches once they end, clamps a
+charge that raises the rail too slowly for its edge trigger at 4.5 V or
+less, and leaks under 50 nA in standby at every corner. The datasheet, doc/datasheet.rst,
 gives its characteristics, curves, behavioural model, comparison with the
 kit's own rail clamp, and application notes.
 
@@ -111,46 +112,49 @@ worst at the slow corners, which run with high resistance.
 ## 2 Results
 
 The table below holds every row of the two configurations of kind models,
-from spec/table.md of `signoff run signoff/abeclamp.toml` and `signoff run
-signoff/abeclamp33.toml` on 2026-12-24 at commit 254fb88. The first ends
+from spec/table.md of `signoff run signoff/abeclamp.toml` at commit a35c2ec
+and `signoff run signoff/abeclamp33.toml` at commit 254fb88, whose variant
+is the one of a35c2ec, both on 2026-12-24. The first ends
 SIGNOFF OPEN, because its one failing item, heavy_domain_on, is on
 signoff/pending, and the second ends SIGNOFF PASS. The 1.8 V macro's
 detector, BigFET and pad cell are simulated from their extracted netlists
 (capacitance only, with the strap and contact resistances above), and the
 3.3 V variant from its schematics with estimated straps, both with junction
-areas. The 1.8 V figures are those of the earlier run at commit 3453fad,
-the standby current at ff_hot apart, which moved by 0.1 pA. Every ESD figure is the mean
+areas. Every ESD figure is the mean
 from 30 to 90 ns of the pulse unless the row says otherwise. The rows are
 held at the four corners of each specification and at ff_hot_phi (ff, the
 greatest supply, 85 C, resistors and capacitors high), a crossing added as
 a fifth corner. The rows from fast_edge_release on are the project's own,
-and "not held" marks a row that the variant's configuration has and the
-1.8 V one has not.
+and "not held" marks a row that one configuration holds and the other does
+not. The variant has no level trigger yet, so it holds no slow-charge row.
 
 | Row | Unit | abeclamp limit | abeclamp worst | abeclamp33 limit | abeclamp33 worst |
 |---|---|---|---|---|---|
-| function_typical: Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | V | at most 4 | 3.3038 at tt, met | at most 7 | 5.1937 at tt, met |
-| function_corners: Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | V | at most 4 | 3.6251 at ss_cold, met | at most 7 | 5.6953 at ss_cold, met |
-| rail_1a: Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns | V | at most 4 | 3.6252 at ss_cold, met | at most 7 | 5.6954 at ss_cold, met |
-| holding_voltage: Holding voltage, fast process, 85 C | V | at least 2.1 | 2.8023 at ff_hot, met | at least 3.85 | 4.3334 at ff_hot, met |
-| holding_stays_on: Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C |  | at least 0.5 | 0.93275 at ss_cold cdomain=1e-09, met | at least 0.5 | 0.61572 at ss_cold cdomain=1e-09, met |
-| holding_loop_settled: Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | % | at most 5 | 1.7237 at ff_hot_phi cdomain=1e-09, met | at most 5 | 2.8502 at ff_hot_phi cdomain=1e-09, met |
-| holding_voltage_mismatch: Holding voltage over 10 mismatch samples, fast process, 85 C | V | at least 2.1 | 2.8005 at ff_hot sample 7, met | at least 3.85 | 4.3248 at ff_hot sample 6, met |
-| rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.288 at ss_hot, met (stretch) | at most 7.8 | 6.327 at ss_hot, met (stretch) |
-| pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.18613 at ss_hot, met (stretch) | at most 0.7 | 0.29292 at ss_hot, met (stretch) |
-| poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.176 at ff_hot_phi, met | at most 100 | 31.888 at ff_hot_phi, met |
-| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 1.8254 at ss_cold cdomain=1e-09, met | at most 10 | 3.0966 at ff_hot_phi cdomain=1e-09, met |
-| leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 1.9579 at tt, met | at most 200 | 0.38402 at tt, met |
-| leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 5.8834 at ff_hot, met | at most 5000 | 11.167 at ff_hot, met |
-| model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 1.191 at ff_hot, met | at most 10 | 1.4119 at ss_hot, met |
-| fast_edge_release: Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | mV | at most 180 | 3.0695 at ff_hot_phi, met | at most 330 | 57.792 at ff_hot_phi, met |
-| model_holding_voltage: Holding voltage of the model as fitted, fast, 85 C | V | at least 2.1 | 2.7651 at ff_hot, met | at least 3.85 | 4.1563 at ff_hot, met |
-| loop_phase_margin: Phase margin of the holding loop at 1 pF, 1 nF and 10 nF, latched by a DC current, opened at the detector's supply | deg | at least 45 | 51.589 at ff_hot cdomain=1e-08, met | at least 45 | 51.023 at ss_cold cdomain=1e-08, met |
-| heavy_domain_settled: Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | % | at most 5 | 4.5655 at ss_cold cdomain=1e-08, met | at most 5 | 8.2411 at ss_hot cdomain=1e-08, missed (stretch) |
-| heavy_domain_on: Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain |  | at least 0.8 | 0.48413 at ss_hot cdomain=1e-08, missed | at least 0.8 | 0.16314 at ss_cold cdomain=1e-08, missed (stretch) |
-| fast_edge_peak: Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | V | at most 5 | 4.5864 at ff_hot ipulse=1, met | at most 8 | 6.2758 at ss_hot ipulse=1, met |
-| fast_edge_peak_2a: Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | V | no limit | 6.7158 at tt ipulse=2, measured (stretch) | no limit | 7.093 at tt ipulse=2, measured (stretch) |
-| pad_voltage: Pad voltage, 1 A TLP from PAD to VSS, with the up diode's contacts as a wire load | V | at most 5.5 | 5.3005 at ss_cold, met | no limit | 6.7504 at tt, measured (stretch) |
+| function_typical: Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | V | at most 4 | 3.3163 at tt, met | at most 7 | 5.1937 at tt, met |
+| function_corners: Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | V | at most 4 | 3.6447 at ss_cold, met | at most 7 | 5.6953 at ss_cold, met |
+| rail_1a: Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns | V | at most 4 | 3.6448 at ss_cold, met | at most 7 | 5.6954 at ss_cold, met |
+| holding_voltage: Holding voltage, fast process, 85 C | V | at least 2.1 | 2.8382 at ff_hot, met | at least 3.85 | 4.3334 at ff_hot, met |
+| holding_stays_on: Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C |  | at least 0.5 | 0.94891 at ss_cold cdomain=1e-09, met | at least 0.5 | 0.61572 at ss_cold cdomain=1e-09, met |
+| holding_loop_settled: Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | % | at most 5 | 1.2481 at ff_hot_phi cdomain=1e-09, met | at most 5 | 2.8502 at ff_hot_phi cdomain=1e-09, met |
+| holding_voltage_mismatch: Holding voltage over 10 mismatch samples, fast process, 85 C | V | at least 2.1 | 2.8324 at ff_hot sample 4, met | at least 3.85 | 4.3248 at ff_hot sample 6, met |
+| rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.2841 at ss_hot, met (stretch) | at most 7.8 | 6.327 at ss_hot, met (stretch) |
+| pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.19609 at tt, met (stretch) | at most 0.7 | 0.29292 at ss_hot, met (stretch) |
+| poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.025 at ff_hot_phi, met | at most 100 | 31.888 at ff_hot_phi, met |
+| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 7.2332 at ff_hot_phi cdomain=1e-09, met | at most 10 | 3.0966 at ff_hot_phi cdomain=1e-09, met |
+| leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 2.7074 at tt, met | at most 200 | 0.38402 at tt, met |
+| leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 42.319 at ff_hot, met | at most 5000 | 11.167 at ff_hot, met |
+| model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 0.82408 at ff_hot_phi, met | at most 10 | 1.4119 at ss_hot, met |
+| fast_edge_release: Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | mV | at most 180 | 8.7251 at ff_hot, met | at most 330 | 57.792 at ff_hot_phi, met |
+| model_holding_voltage: Holding voltage of the model as fitted, fast, 85 C | V | at least 2.1 | 2.8059 at ff_hot, met | at least 3.85 | 4.1563 at ff_hot, met |
+| loop_phase_margin: Phase margin of the holding loop at 1 pF, 1 nF and 10 nF, latched by a DC current, opened at the detector's supply | deg | at least 45 | 48.878 at ss_cold cdomain=1e-09, met | at least 45 | 51.023 at ss_cold cdomain=1e-08, met |
+| heavy_domain_settled: Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | % | at most 5 | 2.0202 at ss_hot cdomain=1e-08, met | at most 5 | 8.2411 at ss_hot cdomain=1e-08, missed (stretch) |
+| heavy_domain_on: Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain |  | at least 0.8 | 0.47469 at ss_hot cdomain=1e-08, missed | at least 0.8 | 0.16314 at ss_cold cdomain=1e-08, missed (stretch) |
+| fast_edge_peak: Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | V | at most 5 | 4.5387 at ff_hot ipulse=1, met | at most 8 | 6.2758 at ss_hot ipulse=1, met |
+| fast_edge_peak_2a: Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | V | no limit | 6.6538 at tt ipulse=2, measured (stretch) | no limit | 7.093 at tt ipulse=2, measured (stretch) |
+| pad_voltage: Pad voltage, 1 A TLP from PAD to VSS, with the up diode's contacts as a wire load | V | at most 5.5 | 5.3202 at ss_cold, met | no limit | 6.7504 at tt, measured (stretch) |
+| slow_charge_peak: Rail peak over the run, 50 V source behind the resistor that charges the domain at 1 or 100 mV/ns, unpowered rail | V | at most 4.5 | 3.9998 at ss_cold cdomain=1e-08 rate=1000000.0, met |  | not held |
+| slow_charge_peak_10: Rail peak over the run, 50 V source behind the resistor that charges the domain at 10 mV/ns, unpowered rail | V | at most 4.5 | 4.1572 at ss_cold cdomain=1e-08 rate=10000000.0, met |  | not held |
+| trigger_level: Rail at which the clamp current first exceeds 10 mA on a 1 V/us ramp through 1 Ohm, slow, -40 C | V | at most 4.1 | 4.0013 at ss_cold, met |  | not held |
 | holding_climb: Time from the start of the holding pulse into 1 pF until the rail first comes within 1 % of the holding voltage | ns |  | not held | at most 30 | 26.235 at ss_cold cdomain=1e-12, met |
 
 `signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding voltage
@@ -192,14 +196,23 @@ The crossings of the specification's ranges (slow and cold with passives
 low, fast and hot at 1.62 V and with passives high, sf and fs at both
 temperatures) are run by `make crossings` on the schematic and on the
 extracted core, outside CI. runs/crossings.txt holds the record, made at
-commit ca189d6, whose design is that of 3453fad. Every row of the specification is met there on both views,
-the 2 A stretch row included (4.34 V at worst, sf, 85 C). The project's
-10 nF rows miss at ss_cold_plo and fs_cold, and the loop-gain testbench
-finds no latched operating point at fs_cold; both are listed on
-signoff/pending. The variant's crossings are run by `make crossings
+commit a35c2ec. Every row of the specification and every row of the
+project's own is met there on both views, the slow-charge rows (4.22 V at
+worst, extracted) and the 10 nF ripple (4.5 % at worst) included, except
+heavy_domain_on. At ss_cold_plo and fs_cold a 10 nF rail rises at about
+0.07 V/ns, too slowly for the edge trigger, and the latch fires from the
+level about 15 ns after the rail's reach, so the on ratio there is near 0
+(signoff/pending). The variant's crossings are run by `make crossings
 VARIANT=abeclamp33` on its schematic (runs/crossings33.txt, commit
 bfb43f9), and every row of its specification and every binding row of its
 own is met there. Its 10 nF stretch rows miss there too.
+
+The level trigger was added because a charge that raises the rail more
+slowly than about 0.1 V/ns was never clamped below 85 C: the landed macro
+left a 1 nF domain at 7.3 V at 1 mV/ns and near 20 V at 10 mV/ns (failure
+note 1.26). The level is 2.94 V at ff, 85 C to 4.00 V at ss, -40 C, and
+`make slow-charge` draws the rail under a slow charge at tt and ss_cold
+(runs/slow_charge.txt, doc/slow_charge.png).
 
 ### 2.1 Layout
 
