@@ -296,8 +296,8 @@ coverage.
      - High
      - The level path runs its stack below a microampere, and its
        pull-down is a low-threshold device, because its gate voltage adds
-       to the level at -40 C. The level is 4.05 V at ss_cold and 2.95 V
-       at ff_hot, above the holding voltage at every corner.
+       to the level at -40 C. The level is 4.00 V at ss_cold and 2.94 V
+       at ff_hot (extracted), above the holding voltage at every corner.
      - trigger_level at ss_cold; level.level_v at every corner and
        crossing (runs/crossings.txt).
    * - 30
@@ -305,7 +305,7 @@ coverage.
        budget of 50 nA for the whole macro.
      - Medium
      - The separate small-area stack draws about 30 nA there, the whole
-       macro about 36 nA.
+       macro 42 nA (extracted, with 2 nA of simulator minimum conductance).
      - leakage_hot at ff_hot, and the standby curve of the datasheet.
    * - 31
      - The 3.3 V variant's five-stage string widens the level's
@@ -320,13 +320,14 @@ coverage.
        the edge trigger, and the latch, fired far above the holding
        voltage, dumps the domain below it and recharges.
      - Medium
-     - The level path now fires that latch at about 4.3 V, and Mc holds F
-       a threshold below VDD while latched, so the fast path keeps its
-       gain. The ripple at ss_cold_plo and fs_cold fell from about 12 %
-       to 7.4 and 5.6 % on the schematic, still over 5 % after three
-       recorded attempts, and the on ratio stays near 0 there, because
-       the latch fires about 15 ns after the rail's reach.
+     - The level path now fires that latch at about 4.3 V. Mc holds F a
+       threshold below VDD while latched, so the fast path keeps its gain,
+       and the level path's series device Ms is a pfet gated by B, so it
+       opens once the latch holds. The ripple at ss_cold_plo and fs_cold
+       fell from 9 to 78 % to 4.5 and 3.5 % (extracted). The on ratio
+       stays near 0 there, because the latch fires about 15 ns after the
+       rail's reach.
      - heavy_domain_settled and heavy_domain_on at the crossings
        (runs/crossings.txt, runs/cdomain_sweep.txt);
-       runs/heavy_domain_cold_attempt1.txt to attempt3.txt;
+       runs/heavy_domain_cold_attempt1.txt to attempt4.txt;
        signoff/pending (heavy_domain_cold_crossings).

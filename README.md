@@ -184,13 +184,13 @@ each junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V
 (failure note 1.10).
 
 The holding loop was redesigned for domains of several nF (failure notes
-1.18 to 1.21). On the same testbenches the landed detector gave a phase
-margin of 18 to 21 deg and a 10 nF ripple of 11 to 14 % (schematic,
-runs/heavy_domain_on_attempt1.txt). The 10 nF on ratio misses the project's
-own 0.8 (0.48 to 0.61) after three recorded attempts
-(runs/heavy_domain_on_attempt1.txt to attempt3.txt), and at -40 C with low
-passives a 10 nF domain fires the latch late, so the macro is rated for
-5 nF (datasheet section 10.2).
+1.18 to 1.21 and 1.28 to 1.29). On the same testbenches the first detector
+gave a phase margin of 18 to 21 deg and a 10 nF ripple of 11 to 14 %
+(schematic, runs/heavy_domain_on_attempt1.txt). The 10 nF on ratio misses
+the project's own 0.8 (0.47 to 0.55) after three recorded attempts
+(runs/heavy_domain_on_attempt1.txt to attempt3.txt), so the macro is rated
+for 10 nF with a slower take-over and for 5 nF where a pulse must be taken
+over at once (datasheet section 10.2).
 
 The crossings of the specification's ranges (slow and cold with passives
 low, fast and hot at 1.62 V and with passives high, sf and fs at both
@@ -234,8 +234,11 @@ drawn cells.
 
 The detector stacks Cf over Ct with node A on the metal 4 between them, and
 holds Rp, Ri and Rn under the part of Cf that overhangs Ct, Mn and Mp with a
-dummy finger at each end, Mi, and the six NPNs in three rows of two. Before
-the fast path it was 106.5 x 53.3 um. The BigFET has ten rows of 100 fingers
+dummy finger at each end, Mi, Mc, and the six NPNs in three rows of two.
+The level path sits under Ct, whose bottom plate on VSS shields node G:
+RL as twenty 50 um segments jumpered in series, the four NPNs in a square,
+and Ms and Ml side by side. It fits inside the same outline. Before the
+fast path the detector was 106.5 x 53.3 um. The BigFET has ten rows of 100 fingers
 with drains inside and two licon columns on every inner strip, metal 2 and 3
 straps over the rows, an n-tap stripe between rows, a p+ ring on VSS, and
 metal 4 and 5 buses at both ends. With one licon column it was 95.0 x
@@ -327,11 +330,12 @@ NPN of the stage carries the string (failure note 1.20).
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| rn_tenfold | Rn drawn 33.5 um long instead of 2.46 um, about ten times its resistance | poweron_current, 1780 uA at ff_hot_phi |
+| rn_tenfold | Rn drawn 33.5 um long instead of 2.46 um, about ten times its resistance | poweron_current, 1466 uA at ff_hot_phi |
 | string_tap | node B's trunk tapped at the first stage's output | holding_voltage, 1.59 V at ff_hot |
 | string_tap_model | the same slip | model_holding_voltage, the model's Vh 1.41 V at ff_hot |
 | mn_gate_open | the via from Mn's gate bars to B left out | lvs of abeclamp_detector |
 | pad_tap_via_spacing | Msw's VDD tap via drawn 0.06 um from the gate lead on A | drc of abeclamp_pad |
+| level_gate_grounded | the lead of node G drawn from the level path's load across every segment's end, so Ml's gate sits on VSS | slow_charge_peak_10, 6.9 to 18.1 V at 10 mV/ns |
 | rn33_tenfold | the 3.3 V Rn drawn 71 um long instead of 2.8 um | poweron_current of abeclamp33 |
 | diode33_dropped | the 3.3 V string's fifth NPN left out, the fourth wired to B | holding_voltage of abeclamp33, 3.74 V at ff_hot |
 | diode33_dropped_model | the same slip | model_holding_voltage of abeclamp33 |
