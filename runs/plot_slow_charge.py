@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.firing import FIRING_A, level, read_waveform  # noqa: E402
 from runs.plotting import CORNER_COLORS, LIMIT_COLOR, finish, load, plt  # noqa: E402
-from runs.slow_charge import (CASES, CORNERS, ROOT, case_row,  # noqa: E402
+from runs.slow_charge import (CASES, CORNERS, ROOT, case_row, matching,  # noqa: E402
                               check_peak, peak_limit, wave_file)
 
 # The record gives the level to 0.1 mV
@@ -21,13 +20,11 @@ LEVEL_TOLERANCE_V = 1e-3
 
 def period_text(tables, corner, case):
     """Return the relaxation period of a run as the legend gives it."""
-    name = f"{corner}_cycle"
-    table = tables.get(name, {"cdomain_nf": [], "rate_mv_ns": []})
-    for index in range(len(table["cdomain_nf"])):
-        if (math.isclose(table["cdomain_nf"][index], case.nanofarads)
-                and math.isclose(table["rate_mv_ns"][index],
-                                 case.millivolts_per_ns)):
-            return f"period {table['period_ns'][index]:.0f} ns"
+    table = tables.get(f"{corner}_cycle",
+                       {"cdomain_nf": [], "rate_mv_ns": []})
+    found = matching(table, case)
+    if found:
+        return f"period {table['period_ns'][found[0]]:.0f} ns"
     firings = case_row(tables, corner, case)["firings"]
     if firings == 1:
         return "one firing"
