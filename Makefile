@@ -7,19 +7,16 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT   ?= /opt/pdk
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN      := abeclamp_detector abeclamp_bigfet abeclamp_pad
+DRAWN      := abeclamp_detector abeclamp_bigfet abeclamp_pad \
+              abeclamp33_detector abeclamp33_bigfet abeclamp33_pad
 
 # Variant of the curves and of the kit comparison (abeclamp or abeclamp33).
 # Its records and plots carry the variant's suffix, none for abeclamp.
 VARIANT    ?= abeclamp
 SUFFIX     := $(VARIANT:abeclamp%=%)
 
-# abeclamp33 is not drawn, so its runs need the model alone
-ifeq ($(VARIANT),abeclamp)
+# Both variants are drawn, so every run needs the layout and the model
 NEEDED     := layout model
-else
-NEEDED     := model
-endif
 
 export PDK_ROOT
 
@@ -122,26 +119,35 @@ slow-charge: layout model | $(PACKAGES)
 pad-substrate: layout model | $(PACKAGES)
 	$(PYTHON) runs/pad_substrate.py
 
-# Pad cell LVS, read back from its GDS with the hierarchy kept
+# Pad cell LVS, read back from each GDS with the hierarchy kept
 # signoff's lvs reads the GDS flattened, where Magic leaves the cathodes of
-# the native-threshold diodes open (signoff/pending). Read back whole, the
-# cell must give netgen's unique match. Magic exits 0 even when it reads or
-# writes nothing, so its netlist is checked before netgen runs.
-PAD_LVS := build/pad_lvs
+# the native-threshold diodes open (signoff/pending). Read back whole, both
+# pad cells must give netgen's unique match. Every cell is judged before the
+# target fails. Magic exits 0 even when it reads or writes nothing, so its
+# netlist is checked before netgen runs.
+PAD_LVS   := build/pad_lvs
+PAD_CELLS := abeclamp_pad abeclamp33_pad
 
-pad-lvs: build/layout/abeclamp_pad.gds layout/pad_lvs_setup.tcl measure/lvs_verdict.py
+pad-lvs: $(PAD_CELLS:%=build/layout/%.gds) layout/pad_lvs_setup.tcl measure/lvs_verdict.py
 	rm -rf $(PAD_LVS)
-	mkdir -p $(PAD_LVS)
-	cd $(PAD_LVS) && printf '%s\n' 'gds read ../layout/abeclamp_pad.gds' \
-		'load abeclamp_pad' 'extract all' 'ext2spice lvs' \
-		'ext2spice -o abeclamp_pad.spice' 'quit -noprompt' | \
-		magic -dnull -noconsole -rcfile $(MAGICRC) >magic.log 2>&1
-	@test -s $(PAD_LVS)/abeclamp_pad.spice || \
-		{ echo "pad-lvs: no netlist, see $(PAD_LVS)/magic.log" >&2; exit 1; }
-	netgen -batch lvs "$(PAD_LVS)/abeclamp_pad.spice abeclamp_pad" \
-		"circuits/abeclamp_pad.sp abeclamp_pad" layout/pad_lvs_setup.tcl \
-		$(PAD_LVS)/report.txt >$(PAD_LVS)/netgen.log 2>&1
-	$(PYTHON) -m measure.lvs_verdict $(PAD_LVS)/report.txt
+	@status=0; \
+	for cell in $(PAD_CELLS); do \
+		echo "== pad-lvs $$cell"; \
+		mkdir -p $(PAD_LVS)/$$cell; \
+		( cd $(PAD_LVS)/$$cell && printf '%s\n' "gds read $(CURDIR)/build/layout/$$cell.gds" \
+			"load $$cell" 'extract all' 'ext2spice lvs' \
+			"ext2spice -o $$cell.spice" 'quit -noprompt' | \
+			magic -dnull -noconsole -rcfile $(MAGICRC) >magic.log 2>&1 ); \
+		if ! test -s $(PAD_LVS)/$$cell/$$cell.spice; then \
+			echo "pad-lvs: no netlist, see $(PAD_LVS)/$$cell/magic.log" >&2; \
+			status=1; continue; \
+		fi; \
+		netgen -batch lvs "$(PAD_LVS)/$$cell/$$cell.spice $$cell" \
+			"circuits/$$cell.sp $$cell" layout/pad_lvs_setup.tcl \
+			$(PAD_LVS)/$$cell/report.txt >$(PAD_LVS)/$$cell/netgen.log 2>&1; \
+		$(PYTHON) -m measure.lvs_verdict $(PAD_LVS)/$$cell/report.txt || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"

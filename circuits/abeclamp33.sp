@@ -3,12 +3,11 @@
 * ==============================================================================
 
 * BigFET contacts and straps
-* Estimated wire loads until the array is drawn: the drawn 1.8 V array's
-* figures at the kit's high values (0.0979 and 0.0912 Ohm), raised by a
-* tenth for the longer fingers of the L = 0.5 um device. Global, because the
+* The drawn array's contact, via and strap resistance at the kit's high
+* figures, as layout/abeclamp33_bigfet.tcl prints them. Global, because the
 * loop-gain testbench rebuilds this level around its probe.
-.param strap33_vdd_ohm = 0.108
-.param strap33_vss_ohm = 0.100
+.param strap33_vdd_ohm = 0.0817
+.param strap33_vss_ohm = 0.0753
 
 .subckt abeclamp33 VDD VSS PAD GATE
 
@@ -21,8 +20,8 @@ rstrap_vdd  VDD SRC  {strap33_vdd_ohm}
 rstrap_vss  DRN VSS  {strap33_vss_ohm}
 
 * Pad diode contacts
-* Estimated from the drawn 1.8 V pad cell, whose diodes are the same: its
-* up diode's anode and cathode contacts at the kit's high figures.
+* The up diode's anode and cathode contacts at the kit's high figures, as
+* layout/abeclamp33_pad.tcl prints them.
 rpad        PAD PADC 0.542
 
 .ends abeclamp33

@@ -422,6 +422,23 @@ through Cf, and both settle over about a microsecond (7.2 uA at 555 ns,
 extracted wiring on A and F slows it. The glitch row is met with 7.4 uA at
 worst over the corners and crossings, against 10 uA. No fix was tried.
 
+1.31 The level-held loop has 35 deg of margin at 1 nF
+-----------------------------------------------------
+
+The level path closes a loop of its own when a source too weak to hold the
+latch is held at the level: the stack and its load drive G, Ml pulls A,
+and the BigFET carries the source. Run by Tian's method at the level-held
+point with 1 mA (``level_loop_gain`` testbench), the extracted macro gives
+34.7 deg at ff, 85 C with 1 nF and 87.6 deg with 10 nF, against 45 deg;
+at ff, 85 C with high passives the phase has passed -180 deg (-22.6 deg),
+and a 10 % current step there relaxes the rail through the latch, so that
+1 mA point is not held at all. G's pole and A's pole lie within a decade.
+A capacitor on G cost margin (18 and 28 deg), and a lighter load or a
+smaller Ml gained 11 to 20 deg at ff, 85 C but lifted the level at -40 C
+toward its 4.1 V row and did nothing at high passives, where the latch's
+own feedback has begun (runs/level_loop_attempts.txt, three attempts).
+The landed form stays, and the row stands on signoff/pending.
+
 2 Failures of the 3.3 V variant
 ===============================
 
@@ -521,3 +538,49 @@ fires. The on ratio is 0.16 to 0.21 and the ripple 3.4 to 8.2 % over the
 corners, and the ripple is 37 % at ss, -40 C with low passives. The
 variant is rated for 1 nF, these rows print at 10 nF as stretch rows, and
 they stand on signoff/pending.
+
+2.9 The first 3.3 V level path drew 361 nA in standby
+-----------------------------------------------------
+
+Six 1 x 1 um junctions into twenty 50 um segments (0.9 MOhm) with Ml at
+32 / 0.5 um put the level at 4.46 V at ff, 85 C and 6.09 V at ss, -40 C,
+but the standby at 3.6 V, ff, 85 C was 361 nA against the 100 nA aim
+(schematic). At 85 C the stack already conducts at 3.6 V, G rises, and
+Ml conducts below its threshold from A through Ms. A heavier load made it
+worse, 487 nA at 40 segments and 781 nA at 60, because it let G rise
+further. Ml at 1 um long cuts its drain-induced leakage, and 60 segments
+with Ml at 32 / 1 um draw 191 nA, with the level at 4.60 and 6.20 V. The
+least found, 140 nA with 80 segments and Ml at 8 / 1 um, lifts the cold
+level to 6.51 V, too close to its 6.6 V row
+(runs/abeclamp33_level_sizing.txt), and the aim stands on
+signoff/pending.
+
+2.10 The latch fired again after a glitch
+-----------------------------------------
+
+With the 2.7 MOhm load and no reset on G, the supply current 300 ns after
+the 5.5 V glitch on 3.6 V was 19.8 mA at ff, 85 C with high passives: the
+latch fired again once it let go and held (schematic). The first form, with
+the 0.9 MOhm load, already gave 10.97 uA there against 10 uA. During the
+glitch the stack lifts G, and the heavier load leaves G up while the latch
+lets go, so Ml pulls A down again. Mr, a 2 / 1 um nfet_g5v0d10v5 from G to
+VSS gated by B, empties G while the latch holds, and the release is then
+3.33 uA at that corner and 1.14 uA at ff, 85 C (schematic).
+
+2.11 The 3.3 V detector layout
+------------------------------
+
+The first build of the 3.3 V detector failed lvs with A shorted to VSS and
+drc with 54 metal 2 spacing errors, a deep n-well to n-well spacing error
+and two MIM contact errors. Magic's getcell aligns a generated device's
+reference box, and the drawn extent reaches 0.27 to 0.48 um past it, so
+every generated device sat lower and further left than the script's
+arithmetic assumed: Ms's A lead met Mi's VSS lead at the trunks, and Ml's
+drain no longer met Ms's source. Each device is now moved until its drawn
+lower-left corner is where the script puts it, and the level path sits
+0.09 um higher so that Ms's A lead keeps 0.2 um from Mi's VSS lead. Cf,
+the same size as Ct, stood offset over Ct, and its plate edge crossed
+Ct's top-plate contacts, which the kit forbids; the two plates now lie
+exactly one over the other, and node A leaves Cf's metal 4 up a riser
+above Ct. Mr's source first reached VSS through its own guard ring and the
+substrate, which lvs rejects; it now drops on metal 3 to Ct's bottom plate.

@@ -43,11 +43,11 @@ class Variant:
         return f"{self.command(target)} ({script})"
 
 
-# The 3.3 V variant is drawn by no script yet, so every record of it is
-# from its schematic.
+# Both variants have their detector, BigFET and pad cell drawn, so their
+# records are from the extracted blocks.
 VARIANTS = {
     "abeclamp":   Variant("abeclamp", "", "benches", True),
-    "abeclamp33": Variant("abeclamp33", "33", "benches/abeclamp33", False),
+    "abeclamp33": Variant("abeclamp33", "33", "benches/abeclamp33", True),
 }
 
 

@@ -44,7 +44,7 @@ VARIANTS = {
         "vrail":  3.5,
     },
     "abeclamp33": {
-        "levels": ("abeclamp33_detector", "abeclamp33"),
+        "levels": ("abeclamp33",),
         "load":   "sky130_fd_pr__nfet_g5v0d10v5",
         "vrail":  5.5,
     },

@@ -2,6 +2,7 @@
 # test_kit_comparison.py  Checks of the kit clamp comparison
 # ==============================================================================
 
+import dataclasses
 import tomllib
 from pathlib import Path
 
@@ -262,6 +263,9 @@ HV_CELL = "sky130_fd_io__top_hvclamp"
 TABLES = ROOT / comparison.KIT_TABLES
 PAIRING33 = comparison.pairing_of(variant("abeclamp33"),
                                   comparison.kit_table(TABLES, "abeclamp33"))
+# The same pairing as it stood before the variant was drawn, for the text
+# and areas of a variant on its schematic
+UNDRAWN33 = dataclasses.replace(PAIRING33, drawn=False)
 
 
 def write_cell(path, name, width, height):
@@ -319,7 +323,7 @@ def test_config_blocks_read_back(name):
 def test_pairing_of_the_variant():
     assert PAIRING33.kit_cell == HV_CELL
     assert PAIRING33.kit_label == "kit hvclamp"
-    assert not PAIRING33.drawn
+    assert PAIRING33.drawn
     assert PAIRING33.limits == "signoff/abeclamp33.limits.toml"
     assert "abeclamp33_bigfet" in PAIRING33.cells
     assert all(cell.startswith("abeclamp33_") for cell in PAIRING33.cells)
@@ -341,10 +345,10 @@ def test_table_names_the_variant():
 
 def test_undrawn_variant_has_no_area(tmp_path):
     gds = write_cell(tmp_path / "kit.gds", HV_CELL, 7.5, 20.0)
-    blocks = comparison.block_areas(tmp_path / "nothing", gds, PAIRING33)
+    blocks = comparison.block_areas(tmp_path / "nothing", gds, UNDRAWN33)
     assert blocks == [(HV_CELL, pytest.approx(7.5), pytest.approx(20.0),
                        pytest.approx(150.0), f"kit GDS, {comparison.KIT_GDS}")]
-    text = comparison.format_areas(blocks, PAIRING33)
+    text = comparison.format_areas(blocks, UNDRAWN33)
     assert "all blocks" not in text
     assert any(line.startswith(HV_CELL) and "150" in line
                for line in text.splitlines())
@@ -365,7 +369,7 @@ def test_kit_cell_missing_from_its_gds_fails(tmp_path):
 def test_variant_record_says_schematic_and_no_area():
     blocks = [(HV_CELL, 75.0, 200.0, 15000.0, "kit")]
     text = comparison.format_record(["title"], [("abeclamp33", "schematic")],
-                                    table(), blocks, [], PAIRING33)
+                                    table(), blocks, [], UNDRAWN33)
     flat = " ".join(text.split())
     assert "abeclamp33 is not drawn yet, so every one of its blocks is " \
            "simulated on its schematic" in flat

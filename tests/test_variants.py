@@ -105,7 +105,7 @@ def test_row_corner():
 
 def test_library_cells():
     cells = library_cells(ROOT / "signoff" / "abeclamp33.toml")
-    assert "abeclamp33_bigfet" in cells and len(cells) == 5
+    assert "abeclamp33_bigfet" in cells and len(cells) == 3
     with pytest.raises(ValueError, match="no library cells"):
         library_cells(CASES / "config_no_library.toml")
 

@@ -27,10 +27,12 @@ M.-D. Ker, Microelectronics Reliability, 2012).
 
 abeclamp33 is the same clamp for a 3.3 V domain (3.0 to 3.6 V, -40 to
 85 C) on g5v0d10v5 devices, with five diode stages, so that its holding
-voltage (4.26 V at worst, ff, 85 C) stays above the 3.6 V supply. It is
-signed off on its schematic by signoff/abeclamp33.toml, with its own locked
-limits, and is described in section 11 of the datasheet. Its blocks are
-not drawn yet.
+voltage (4.26 V at worst, ff, 85 C) stays above the 3.6 V supply, and a
+level path of its own on six junctions. Its detector, BigFET and pad cell
+are drawn, and it is signed off on their extractions by
+signoff/abeclamp33.toml, with its own locked limits, and block by block by
+signoff/abeclamp33_detector.toml, abeclamp33_bigfet.toml and
+abeclamp33_pad.toml. It is described in section 11 of the datasheet.
 
 ## 1 Block diagram
 
@@ -53,7 +55,9 @@ Inside the detector, two more paths act on node A, as drawn below. The
 fast path (Mi, Ri, Cf and Mc) moves A against the rail in proportion to B
 and damps the holding loop. The level path starts the latch on amplitude
 alone: four NPNs into RL turn on Ml once the rail passes about 3 to 4 V,
-and Ms, gated by B, opens the path once the latch holds.
+and Ms, gated by B, opens the path once the latch holds. The 3.3 V
+variant's level path has six NPNs into a heavier RL, thick-oxide Ml and
+Ms, and Mr, gated by B, which empties G while the latch holds.
 
 ```
  VDD ──┬───────────┬────────────── VDD ──┬─────────────────────────────
@@ -98,14 +102,18 @@ the first-pass rail) and include one shared body under benches/common/.
 | abeclamp33_coupling | Rn (res_high_po, 2.64 kOhm), Ct (MIM, 50 x 50 um, about 5 pF) |
 | abeclamp33_feedback | Mp (pfet_g5v0d10v5, 200/0.5 um), Mn (nfet_g5v0d10v5, 20/0.5 um), Rp (res_high_po, 150 kOhm), Mi (nfet_g5v0d10v5, 20/0.5 um), Ri (res_high_po, VDD to F), Cf (MIM, 50 x 50 um, F to A) |
 | abeclamp33_diodes | five stages of one diode-connected npn_05v5_W1p00L2p00 |
-| abeclamp33_detector | coupling, feedback and diodes |
-| abeclamp33_bigfet | pfet_g5v0d10v5, ten rows of 100 fingers, 5/0.5 um each |
-| abeclamp33_pad | the 1.8 V pad cell's diodes and Rsec, with Msw as pfet_g5v0d10v5, 4/0.5 um |
-| abeclamp33 | detector, BigFET, pad cell, estimated straps (0.108 and 0.100 Ohm) and pad contacts (0.542 Ohm) |
+| abeclamp33_level | six diode-connected npn_05v5_W1p00L1p00 from VDD to G, RL (sixty res_high_po of 50 um in series, about 2.7 MOhm) from G to VSS, Ml (nfet_g5v0d10v5, 32/1 um, gate on G) and Ms (pfet_g5v0d10v5, 32/0.5 um, gate on B) in series from A to VSS, and Mr (nfet_g5v0d10v5, 2/1 um, gate on B) from G to VSS |
+| abeclamp33_detector | coupling, feedback, diodes and level path; drawn |
+| abeclamp33_bigfet | pfet_g5v0d10v5, ten rows of 100 fingers, 5/0.5 um each, three licon columns a strip; drawn |
+| abeclamp33_pad | the 1.8 V pad cell's diodes and Rsec, with Msw as pfet_g5v0d10v5, 4/0.5 um; drawn |
+| abeclamp33 | detector, BigFET, pad cell, the BigFET's straps (0.0817 and 0.0753 Ohm) and the up diode's contacts (0.542 Ohm) |
 
 The strap and contact resistances are printed by layout/abeclamp_bigfet.tcl
 and layout/abeclamp_pad.tcl from their own geometry at the kit's high
-figures (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical). The top level
+figures (0.0695 and 0.0639 Ohm, and 0.351 Ohm, at typical), and those of
+the variant by layout/abeclamp33_bigfet.tcl (0.0596 and 0.0542 Ohm at
+typical, 0.157 Ohm for both sides at the high figures against a budget of
+0.20 Ohm) and layout/abeclamp33_pad.tcl. The top level
 carries the high figures at every corner, because the rows that bind are
 worst at the slow corners, which run with high resistance.
 
