@@ -43,8 +43,9 @@ at 1 A, but stays on for about a microsecond after a 2 ns power-on edge and
 draws about 0.4 A there (section 8).
 
 Sections 1 to 10 describe the 1.8 V macro. Its 3.3 V variant, abeclamp33,
-is the same circuit on g5v0d10v5 devices with five diode stages, signed
-off on its schematic, and is described in section 11.
+is the same circuit on g5v0d10v5 devices with five diode stages and a
+level path of its own, drawn and signed off on its extracted blocks, and
+is described in section 11.
 
 2 Block diagram
 ===============
@@ -948,33 +949,36 @@ neither path and extraction is capacitance only.
 
 abeclamp33 is the same clamp for a 3.3 V analog domain, rated from 3.0 to
 3.6 V and from -40 to 85 C, built on g5v0d10v5 devices. It holds the rail
-at 5.7 V or less while it sinks a 1 A, 100 ns TLP, stays off on a 2 ns
+at 5.8 V or less while it sinks a 1 A, 100 ns TLP, stays off on a 2 ns
 power-on edge to 3.6 V, releases within 300 ns after a 5.5 V glitch ends,
-and draws under 12 nA in standby at 3.6 V, 85 C. The BigFET is a 5000 um
-pfet_g5v0d10v5 at its 0.5 um minimum length, and the string has five
-isolated-NPN stages, one device a stage, so that the holding voltage stays
-above the greatest supply at every corner (4.26 V at ff, 85 C with high
-passives, up to 5.47 V at ss, -40 C). The variant is designed and signed
-off on its schematic. Its blocks are not drawn yet, so the BigFET's
-straps and the up diode's contacts are estimated wire loads (section
-11.2).
+clamps a charge that raises the rail too slowly for its edge trigger at
+6.6 V or less, and draws 196 nA in standby at 3.6 V, 85 C. The BigFET is a
+5000 um pfet_g5v0d10v5 at its 0.5 um minimum length, and the string has
+five isolated-NPN stages, one device a stage, so that the holding voltage
+stays above the greatest supply at every corner (4.31 V at ff, 85 C with
+high passives, up to 5.51 V at ss, -40 C, on 1 pF). Its level path has six
+junctions into 2.7 MOhm and starts the latch at 4.69 V at ff, 85 C and
+6.26 V at ss, -40 C. The detector, the BigFET and the pad cell are drawn,
+and every figure of this section is from their extracted netlists unless
+it says otherwise.
 
 The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, holds the
 rail lower at 1 A but stays on for a microsecond after a 2 ns power-on
-edge (section 11.7).
+edge (section 11.9).
 
 11.2 Parts
 ----------
 
-The variant has the seven subcircuits of the 1.8 V macro under the names
+The variant has the eight subcircuits of the 1.8 V macro under the names
 abeclamp33_coupling, abeclamp33_feedback, abeclamp33_diodes,
-abeclamp33_detector, abeclamp33_bigfet, abeclamp33_pad and abeclamp33,
-with the same ports. Its parts are listed below.
+abeclamp33_level, abeclamp33_detector, abeclamp33_bigfet, abeclamp33_pad
+and abeclamp33, with the same ports. Its parts are listed below.
 
 ========================  ====================================================
 Part                      Device and size
 ========================  ====================================================
-Rn                        res_high_po, 0.35 x 2.8 um, 2.64 kOhm at typical
+Rn                        res_high_po, 0.35 x 2.0 um, 2.2 kOhm at typical as
+                          the power-on testbench reads it at 50 MHz
 Ct                        MIM capacitor (cap_mim_m3_1), 50 x 50 um, about 5 pF
 Mp                        pfet_g5v0d10v5, 200 / 0.5 um, 20 fingers
 Mn                        nfet_g5v0d10v5, 20 / 0.5 um, 2 fingers
@@ -983,24 +987,41 @@ Mi                        nfet_g5v0d10v5, 20 / 0.5 um, 4 fingers, gate on B
 Ri                        res_high_po, 0.35 x 8 um, VDD to F
 Cf                        MIM capacitor (cap_mim_m3_2), 50 x 50 um, F to A
 D1 to D5                  one npn_05v5_W1p00L2p00 a stage, diode-connected
+Q1 to Q6 (level path)     npn_05v5_W1p00L1p00, diode-connected, VDD to G
+RL                        sixty res_high_po of 0.35 x 50 um in series, about
+                          2.7 MOhm, G to VSS
+Ml                        nfet_g5v0d10v5, 32 / 1 um, 8 fingers, gate on G
+Ms                        pfet_g5v0d10v5, 32 / 0.5 um, 8 fingers, gate on B,
+                          A to Ml
+Mr                        nfet_g5v0d10v5, 2 / 1 um, 2 fingers, gate on B,
+                          G to VSS
 BigFET                    pfet_g5v0d10v5, 5000 / 0.5 um, ten rows of 100
-                          fingers
+                          fingers, three licon columns a strip
 Pad diodes and Rsec       as the 1.8 V pad cell (section 2)
 Msw                       pfet_g5v0d10v5, 4 / 0.5 um, gate on node A
-BigFET straps             0.108 Ohm (VDD side), 0.100 Ohm (VSS side),
-                          estimated
-Pad diode contacts        0.542 Ohm on PAD, estimated
+BigFET straps             0.0817 Ohm (VDD side), 0.0753 Ohm (VSS side)
+Pad diode contacts        0.542 Ohm on PAD
 ========================  ====================================================
 
-The strap loads are the drawn 1.8 V array's figures at the kit's high
-values, raised by a tenth for the longer fingers, and the pad contacts are
-the drawn 1.8 V pad cell's, whose diodes are the same. The junction areas
-and perimeters of every MOS device follow the 1.8 V array's strip widths.
-Every device is within its rating in standby at 3.6 V: the g5v0d10v5
-gates and drains hold 5.5 V and 10.5 V, the NPNs and the pad diodes are
-5.5 V devices, and the leakage testbench shows node A within 10 uV of VDD,
-node B within 0.4 mV of VSS and K, the top of the string, at 1.7 to 2.1 V,
-so no junction of the string is forward-biased.
+The strap and contact loads are printed by the drawing scripts,
+layout/abeclamp33_bigfet.tcl and layout/abeclamp33_pad.tcl, from their own
+geometry at the kit's high figures (0.0596 and 0.0542 Ohm at typical), and
+the top level carries the high figures at every corner. Both BigFET sides
+together are 0.157 Ohm, within the 0.20 Ohm budget; the plan's estimate
+with two licon columns was 0.208 Ohm. Every device is within its rating
+in standby at 3.6 V: the g5v0d10v5 gates and drains hold 5.5 V and
+10.5 V, the NPNs and the pad diodes are 5.5 V devices, and every device
+with a terminal on VDD or A is one of these.
+
+The level path follows the 1.8 V one (section 6.7) on devices rated for
+the rail. Six junctions put the level inside its window of 4.0 V at ff,
+85 C and 6.6 V at ss, -40 C; five would bring the hot level under 4.0 V
+and seven the cold one over 6.6 V. At 85 C the stack already conducts at
+3.6 V, so its load and Ml set the standby: RL is 2.7 MOhm rather than
+the 1.8 V path's 1 MOhm, and Ml is 1 um long, because at 0.5 um its
+drain-induced leakage, with G lifted by the stack, drew 781 nA (failure
+note 2.9). Mr empties G while the latch holds, so that G is low when the
+latch lets go after a glitch (failure note 2.10).
 
 11.3 Operating conditions
 -------------------------
@@ -1013,7 +1034,7 @@ Condition                         Least      Greatest   Unit
 ================================  =========  =========  ======
 Supply VDD                        3.0        3.6        V
 Temperature                       -40        85         C
-Domain capacitance on VDD         1 pF       1 nF       (section 11.8)
+Domain capacitance on VDD         1 pF       1 nF       (section 11.10)
 Supply ramp at power-on           2 ns       any        0 to 3.6 V
 ================================  =========  =========  ======
 
@@ -1036,13 +1057,14 @@ ff_hot_phi    ff       3.60 V  85 C          high
 
 The table below lists every row of the variant's locked limits, the rows
 that the design adds, and the model's rows. Figures are from ``signoff run
-signoff/abeclamp33.toml`` at commit 254fb88, with every block on its
-schematic. The worst figure over the five corners is given with its corner.
-The locked limits carry each 1.8 V row over at the ratio of the greatest
-supplies, rounded toward the stricter side. The holding pulse into 1 pF is
-18 V from 50 Ohm, because the BigFET takes a 10 V pulse's current on the
-coupled drive alone near 3.2 V at ss, -40 C, and the rail then climbs to
-the holding voltage only as node A recovers.
+signoff/abeclamp33.toml`` at commit 4a59aa5, with the detector, the BigFET
+and the pad cell extracted, which ends SIGNOFF PASS. The worst figure over
+the five corners is given with its corner. The locked limits carry each
+1.8 V row over at the ratio of the greatest supplies, rounded toward the
+stricter side. The holding pulse into 1 pF is 18 V from 50 Ohm, because
+the BigFET takes a 10 V pulse's current on the coupled drive alone near
+3.2 V at ss, -40 C, and the rail then climbs to the holding voltage only
+as node A recovers.
 
 .. list-table::
    :header-rows: 1
@@ -1056,170 +1078,230 @@ the holding voltage only as node A recovers.
      - View
    * - Rail at a 1 A, 100 ns TLP on VDD
      - at most 7.0
-     - 5.695
+     - 5.781
      - V
      - ss_cold
-     - schematic
+     - extracted
    * - Rail at a 1 A TLP from PAD to VSS, typical
      - at most 7.0
-     - 5.194
+     - 5.292
      - V
      - tt
-     - schematic
+     - extracted
    * - Rail at a 1 A TLP from PAD to VSS, every corner
      - at most 7.0
-     - 5.695
+     - 5.780
      - V
      - ss_cold
-     - schematic
+     - extracted
    * - Holding voltage, ff, 85 C
      - at least 3.85
-     - 4.333
+     - 4.401
      - V
      - ff_hot
-     - schematic
+     - extracted
    * - Holding voltage, 10 mismatch samples, ff, 85 C
      - at least 3.85
-     - 4.325
+     - 4.379
      - V
      - ff_hot
-     - schematic
+     - extracted
    * - Clamp stays on: least current over mean, 10 to 95 ns
      - at least 0.5
-     - 0.616
-     -
+     - 0.620
+     - 
      - ss_cold, 1 nF
-     - schematic
+     - extracted
    * - Holding loop settled: rail peak to peak, 30 to 90 ns
      - at most 5
-     - 2.85
+     - 3.92
      - %
      - ff_hot_phi, 1 nF
-     - schematic
+     - extracted
    * - Supply current from 100 ns after a 2 ns power-on to 3.6 V
      - at most 100
-     - 31.9
+     - 38.6
      - uA
      - ff_hot_phi
-     - schematic
+     - extracted
    * - Supply current from 300 ns after a 5.5 V, 50 ns glitch on 3.6 V
      - at most 10
-     - 3.10
+     - 2.51
      - uA
      - ff_hot_phi, 1 nF
-     - schematic
+     - extracted
    * - Standby current at 3.3 V, tt, 27 C
      - at most 200
-     - 0.384
+     - 5.83
      - nA
      - tt
-     - schematic
+     - extracted
    * - Standby current at 3.6 V, ff, 85 C
      - at most 5000
-     - 11.2
+     - 196
      - nA
      - ff_hot
-     - schematic
+     - extracted
    * - Model against transistors, rail at 1 A
      - at most 10
-     - 1.41
+     - 1.73
      - %
      - ss_hot
-     - model and schematic
+     - model and extracted
    * - Rail at a 2 A TLP (stretch)
      - at most 7.8
-     - 6.327
+     - 6.313
      - V
      - ss_hot
-     - schematic
+     - extracted
    * - Pad gate above the rail, 1 A from PAD (stretch)
      - at most 0.7
-     - 0.293
+     - 0.315
      - V
      - ss_hot
-     - schematic
+     - extracted
    * - Rail within 1 % of the holding voltage, 18 V into 1 pF (own row)
      - at most 30
-     - 26.2
+     - 28.9
      - ns
      - ss_cold
-     - schematic
+     - extracted
    * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
      - at most 330
-     - 57.8
+     - 104.9
      - mV
      - ff_hot_phi
-     - schematic
+     - extracted
    * - Model's fitted holding voltage, ff, 85 C (own row)
      - at least 3.85
-     - 4.156
+     - 4.203
      - V
      - ff_hot
      - model
    * - Holding-loop phase margin, 1 pF, 1 nF and 10 nF (own row)
      - at least 45
-     - 51.0
+     - 50.1
      - deg
-     - ss_cold, 10 nF
-     - schematic
+     - ff_hot_phi, 10 nF
+     - extracted
    * - Rail peak, first 10 ns of a 1 A TLP with 0.2 ns edges (own row)
      - at most 8.0
-     - 6.276
+     - 6.333
      - V
      - ss_hot
-     - schematic
+     - extracted
    * - Rail peak, first 10 ns of a 2 A TLP with 0.2 ns edges (stretch)
      - none
-     - 7.541
+     - 7.689
      - V
-     - 
-     - schematic
+     - ss_hot
+     - extracted
    * - Pad voltage, 1 A TLP from PAD to VSS (stretch)
      - none
-     - 7.371
+     - 7.456
      - V
-     - 
-     - schematic
+     - ss_cold
+     - extracted
+   * - Rail peak under a slow charge, 1 and 100 mV/ns (own row)
+     - at most 7.0
+     - 6.239
+     - V
+     - ss_cold, 10 nF, 1 mV/ns
+     - extracted
+   * - Rail peak under a slow charge, 10 mV/ns (own row)
+     - at most 7.0
+     - 6.585
+     - V
+     - ss_cold, 10 nF
+     - extracted
+   * - Level, ss, -40 C (own row)
+     - at most 6.6
+     - 6.258
+     - V
+     - ss_cold
+     - extracted
+   * - Level, ff, 85 C (own row)
+     - at least 4.0
+     - 4.689
+     - V
+     - ff_hot
+     - extracted
+   * - Level-held loop phase margin, 1 nF and 10 nF (own row)
+     - at least 45
+     - 62.5
+     - deg
+     - ss_cold, 1 nF
+     - extracted
+   * - Supply current from 3 us after a 5.4 V, 10 us over-voltage (own row)
+     - at most 10
+     - 0.202
+     - uA
+     - ff_hot
+     - extracted
+   * - Clamp current during the over-voltage (stretch)
+     - none
+     - 1181
+     - mA
+     - ff_hot_phi
+     - extracted
+   * - Energy into the BigFET during the over-voltage (stretch)
+     - none
+     - 57.0
+     - uJ
+     - ff_hot_phi
+     - extracted
    * - Rail peak to peak on 10 nF, from the rail's reach (stretch)
      - at most 5
-     - 8.24
+     - 9.80
      - %
-     - ss_hot, 10 nF, missed
-     - schematic
+     - ff_hot_phi, 10 nF, missed
+     - extracted
    * - Clamp on ratio on 10 nF, from the rail's reach (stretch)
      - at least 0.8
-     - 0.163
-     -
+     - 0.127
+     - 
      - ss_cold, 10 nF, missed
-     - schematic
+     - extracted
 
 The fast-edge peak is held to 8.0 V, the transient stress that the thick
 gate oxide of the BigFET, Mn and the protected domain stands for a few
 nanoseconds, as the 1.8 V macro holds its thin oxide to 5.0 V. The pad
 voltage is printed without a limit. At 1 A the rail alone is above the
 5.5 V operating rating of the pad's down diode, which then stands reverse
-biased at up to 7.4 V for the pulse, below the kit model's breakdown of
+biased at up to 7.5 V for the pulse, below the kit model's breakdown of
 about 12.7 V. The two 10 nF rows miss and stand on signoff/pending, which
-is why the variant is rated for 1 nF (section 11.8).
+is why the variant is rated for 1 nF (section 11.10). The slow-charge and
+level rows and the over-voltage are described in section 11.5.
+
+Drawing the detector moved three rows. Its extraction puts about 0.45 pF
+more on node A than the schematic, 0.24 pF to VSS and 0.18 pF to F, most
+of it metal 4 counted against metal 3 and metal 5 across the two stacked
+MIM capacitors, and the 1 pF holding climb at ss, -40 C went from 27.3 ns
+on the schematic to 30.7 ns, over its 30 ns row. Rn at 2.0 um instead of
+2.8 um brings it to 28.9 ns, and the holding loop's least margin rose
+from 46.3 to 50.1 deg with it (runs at Rn of 2.8 um in a scratch copy,
+failure note 2.12). The standby at 3.3 V, tt includes 3.3 nA of
+ngspice's minimum conductance across the merged BigFET's 1000 fingers
+(section 11.9).
 
 Other figures from the same run are listed below.
 
 ================================================================  ==============  ======
 Figure                                                            tt              Unit
 ================================================================  ==============  ======
-Holding voltage, 1 pF (4.26 to 5.47 V over the corners)           4.874           V
-Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      5.98            V
-Rail peak over the first 10 ns, worst (ss_hot)                    6.16            V
-Node A during the 1 A pulse (30 to 90 ns)                         1.55            V
-Coupling gain at 50 MHz (0.346 to 0.401 over the corners)         0.390
-Node A time constant, Rn times its capacitance (21.7 to 32.5 ns)  25.8            ns
-Holding-loop crossover, 1 pF / 1 nF / 10 nF                       49 / 32 / 11    MHz
-Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    78 / 74 / 60    deg
-Holding-loop gain at low frequency (11.2 to 13.9 dB)              12.8            dB
-Clamp peak during the glitch, 1 pF / 1 nF                         840 / 884       mA
-Clamp peak during the 2 ns power-on edge (209 to 253 mA)          214             mA
-Power-on charge, first 100 ns of the edge (2.05 to 3.85 nC)       2.08            nC
-Pad voltage at 1 A from PAD                                       6.75            V
+Holding voltage, 1 pF (4.31 to 5.51 V over the corners)           4.929           V
+Rail peak over the first 10 ns of the 1 A pulse (2 ns edges)      6.01            V
+Rail peak over the first 10 ns, worst (ss_hot)                    6.25            V
+Node A during the 1 A pulse (30 to 90 ns)                         1.70            V
+Coupling gain at 50 MHz (0.370 to 0.420 over the corners)         0.410
+Node A time constant, Rn times its capacitance (21.9 to 32.0 ns)  25.7            ns
+Holding-loop crossover, 1 pF / 1 nF / 10 nF                       28 / 18 / 9.6   MHz
+Holding-loop phase margin, 1 pF / 1 nF / 10 nF                    83 / 85 / 53    deg
+Holding-loop gain at low frequency (9.6 to 12.6 dB)               11.3            dB
+Clamp peak during the glitch, 1 pF / 1 nF                         822 / 858       mA
+Clamp peak during the 2 ns power-on edge (204 to 250 mA)          209             mA
+Power-on charge, first 100 ns of the edge (1.83 to 4.11 nC)       1.98            nC
+Pad voltage at 1 A from PAD                                       6.85            V
 ================================================================  ==============  ======
 
 The power-on edge to 3.6 V couples 60 % of itself into the BigFET's drive,
@@ -1227,11 +1309,116 @@ so the clamp draws about 0.2 A for a few nanoseconds and about 2 to 4 nC
 in all. It never latches, because the rail stays below the holding
 voltage.
 
-11.5 Planted faults
+11.5 Slow charges and over-voltage
+----------------------------------
+
+The edge trigger fires only while node A lags the rail, so a charge that
+raises the rail more slowly than about 0.1 V/ns is not clamped by it, as
+in the 1.8 V macro before its level path (failure note 1.26). The level
+path starts the latch on amplitude alone. Its level, the rail at which the clamp current
+first passes 10 mA on a 1 V/us ramp through 1 Ohm, is 4.69 V at ff, 85 C
+(at both passive corners) and 6.26 V at ss, -40 C (``level`` testbench,
+the run of section 11.4). The level lies above the holding voltage at
+every corner, so a latch that it starts holds.
+
+The slow-charge testbench charges the unpowered domain from 50 V through
+the resistor that gives 1, 10 or 100 mV/ns on 1 nF or 10 nF, as in the
+1.8 V macro (section 6.7). The table below gives the rail's peak over the
+run, the least and the greatest over the five corners, from the same run.
+The limit is 7.0 V, the variant's 1 A rail, because the same thick oxide
+stands across it.
+
+==========  ==========  ==================  ==================
+Domain      Rate        Peak, least         Peak, greatest
+==========  ==========  ==================  ==================
+1 nF        1 mV/ns     4.605 V             6.190 V (ss_cold)
+1 nF        10 mV/ns    5.070 V             6.529 V (ss_cold)
+1 nF        100 mV/ns   4.301 V             5.562 V (ss_cold)
+10 nF       1 mV/ns     4.673 V             6.239 V (ss_cold)
+10 nF       10 mV/ns    5.139 V             6.585 V (ss_cold)
+10 nF       100 mV/ns   5.095 V             6.067 V (ss_cold)
+==========  ==========  ==================  ==================
+
+At 100 mV/ns on 1 nF the edge trigger fires first, at a lower rail. At
+10 mV/ns the rail overshoots the level by about 0.3 V while the latch
+takes the charge over, and the 10 mV/ns cases are the ones that only the
+level path clamps, which the planted fault level33_gate_grounded shows
+(section 11.7).
+
+The level-held loop, which the level path closes when a source too weak
+to hold the latch is held at the level, was run by Tian's method with a
+0.4 mA source (``level_loop_gain`` testbench) at every corner. Its phase
+margin is 62.5 deg at worst (ss, -40 C, 1 nF) and 86 to 150 deg
+elsewhere. At ff, 85 C its gain stays below 0 dB at every frequency
+(-0.7 dB at low frequency), so the loop has no crossover and cannot reach
+-1 at unity gain; the testbench prints 180 deg there. The loop comes
+closest to -1 at ff, 85 C with high passives and 1 nF, where the least
+return difference, min |1 + T|, is 0.48, about 6 dB of gain margin.
+
+An over-voltage of 5.4 V (1.5 times the greatest supply) for 10 us
+through 0.5 Ohm onto 3.6 V, with 1 nF on the domain, fires the level path
+at every corner but ss, -40 C, where the level is above 5.4 V. The clamp
+then carries 0.56 A at tt and 0.93 to 1.18 A at 85 C, and takes 28 to
+57 uJ over the 10 us. 3 us after the supply is back at 3.6 V the supply
+current is 0.20 uA at worst (ff, 85 C), so the clamp has released at
+every corner (``overvoltage`` testbench). The heating of the BigFET over
+those 10 us is not simulated.
+
+11.6 Layout
+-----------
+
+The detector, the BigFET and the pad cell are drawn by
+layout/abeclamp33_detector.tcl, layout/abeclamp33_bigfet.tcl and
+layout/abeclamp33_pad.tcl and signed off by signoff/abeclamp33_detector.toml,
+abeclamp33_bigfet.toml and abeclamp33_pad.toml, each with its own locked
+limits. Areas are bounding boxes, from signoff's area figure at commit
+4a59aa5.
+
+=====================  ===============  ==========  ===================================
+Block                  Size (um)        Area (um2)  Sign-off
+=====================  ===============  ==========  ===================================
+abeclamp33_detector    143.4 x 57.4     8231        SIGNOFF PASS, holding voltage 4.40 V
+abeclamp33_bigfet      187.0 x 76.2     14249       SIGNOFF PASS, rail at 1 A 5.78 V
+abeclamp33_pad         84.4 x 58.6      4946        SIGNOFF OPEN on lvs (signoff/pending)
+=====================  ===============  ==========  ===================================
+
+.. image:: abeclamp33_detector.png
+
+.. image:: abeclamp33_bigfet.png
+
+.. image:: abeclamp33_pad.png
+
+The detector follows the 1.8 V one: Cf (cap_mim_m3_2) lies exactly over
+Ct (cap_mim_m3_1), with node A on the metal 4 between them, because the
+kit forbids Cf's plate edge to cross Ct's top-plate contacts and the two
+are the same size. Rp, Ri and Rn and the level path lie under them, and
+the trunks and the five-stage string to their right, with Mp, Mn and Mi
+above and below the string. Every thick-oxide device has a dummy finger at
+each end tied to its source and its own guard ring. The level path's RL
+is sixty 50 um segments jumpered in series on metal 1, which reach out
+left of the capacitors, the six NPNs stand in two columns of three, Ml and
+Ms sit side by side under them, and Mr above them; Mr's source drops on
+metal 3 to Ct's bottom plate. The BigFET has ten rows of 100 fingers of
+pfet_g5v0d10v5 with the drains inside, three licon columns on every inner
+strip, metal 2 and 3 straps over the rows, an n-tap stripe between rows,
+a p+ ring on VSS and metal 4 and 5 buses at both ends, and its script
+prints each side's contact, via and strap resistance. The pad cell is the
+1.8 V cell with Msw as a pfet_g5v0d10v5, whose n-well carries the
+thick-oxide marker 2.84 um from the low-voltage n-well around it. Its
+lvs item is open for the same reason as the 1.8 V pad cell's: read back
+flattened from the GDS, Magic leaves the native-threshold diodes'
+cathodes open (14 nets, 9 cathodes), while ``make pad-lvs`` reads both
+pad cells back with their hierarchy and netgen matches each uniquely.
+
+11.7 Planted faults
 -------------------
 
-Three planted faults of the variant's configuration are caught in every
-sign-off run, as listed below.
+Five planted faults of the variant are caught in every sign-off run, as
+listed below. The four of signoff/abeclamp33.toml are patches to the
+detector's layout script, redrawn by signoff in a copy of the project,
+because the detector is simulated from its extraction, and a patch to its
+schematic would change nothing that is simulated. Each block's own
+configuration holds one more.
 
 .. list-table::
    :header-rows: 1
@@ -1241,26 +1428,40 @@ sign-off run, as listed below.
      - Slip
      - Caught by
    * - rn33_tenfold
-     - Rn drawn 71 um long instead of 2.8 um, about ten times its resistance
-     - poweron_current
+     - Rn drawn 29 um long instead of 2.0 um, about ten times its
+       resistance
+     - poweron_current, 19 to 81 mA over the corners
    * - diode33_dropped
-     - the fifth NPN left out and the fourth wired to B
-     - holding_voltage, 3.74 V at ff_hot
+     - the lead to B drawn from the fourth stage's emitter, which shorts
+       the fifth stage
+     - holding_voltage, 3.81 V at ff_hot
    * - diode33_dropped_model
      - the same slip
-     - model_holding_voltage
+     - model_holding_voltage, the model's V_h 3.60 V at ff_hot
+   * - level33_gate_grounded
+     - node G's lead drawn from the level path's load across every
+       segment's end, so Ml's gate sits on VSS
+     - slow_charge_peak_10, 12.2 to 17.6 V at 10 mV/ns
+   * - mn33_gate_open
+     - the stubs from Mn's gate bars to the B trunk left out
+     - lvs of abeclamp33_detector
+   * - pad33_column_well_spacing
+     - the column of the secondary down diode and Msw drawn 1 um closer
+       to the secondary up diode, 1.84 um between their n-wells of two
+       oxides against 2.0 um
+     - drc of abeclamp33_pad
 
 With a stage left out the clamp already conducts at 3.6 V, ff, 85 C, so
 the model fit takes its coupling step from below the fitted holding
-voltage (section 11.6).
+voltage (section 11.8).
 
-11.6 Behavioural model
+11.8 Behavioural model
 ----------------------
 
 The model of section 7 is fitted to the variant by the same command
-testbench (``python3 models/model_check.py abeclamp33``), on its
-schematics, at each corner. Its coupling step starts at the corner supply
-or 0.5 V below the fitted holding voltage, whichever is lower, so that a
+testbench (``python3 models/model_check.py abeclamp33``), on its drawn
+blocks, at each corner. Its coupling step starts at the corner supply or
+0.5 V below the fitted holding voltage, whichever is lower, so that a
 clamp that conducts at its own supply still has a resting state to step
 from. The fitted parameters from the run of section 11.4 are listed below.
 
@@ -1268,45 +1469,50 @@ from. The fitted parameters from the run of section 11.4 are listed below.
 Corner         G      τ (ns)  C_in    Leak    V_h     R_on     V_fet   R_fet    Rail,   Rail,   Error
                               (pF)    (nA)    (V)     (Ohm)    (V)     (Ohm)    trans.  model   (%)
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
-tt             0.420  34.7    3.74    1.08    4.742   0.470    3.767   1.085    5.194   5.227   0.64
-ss_cold        0.428  41.2    4.07    0.73    5.345   0.385    5.363   0.330    5.695   5.758   1.09
-ss_hot         0.392  40.6    3.85    2.87    4.287   0.606    2.737   1.795    4.862   4.931   1.41
-ff_hot         0.431  29.5    3.49    11.80   4.156   0.609    2.722   1.622    4.727   4.793   1.38
-ff_hot_phi     0.390  43.7    3.59    11.78   4.100   0.547    2.553   1.677    4.618   4.674   1.20
+tt             0.430  32.5    8.23    6.54    4.778   0.545    4.165   0.892    5.293   5.343   0.95
+ss_cold        0.435  38.0    8.59    4.67    5.391   0.407    5.450   0.334    5.780   5.836   0.97
+ss_hot         0.403  37.7    8.34    24.2    4.334   0.689    2.928   1.692    4.971   5.057   1.73
+ff_hot         0.441  28.1    7.95    196.5   4.203   0.694    2.994   1.482    4.843   4.923   1.66
+ff_hot_phi     0.402  40.5    8.01    147.9   4.133   0.624    2.760   1.560    4.711   4.782   1.51
 =============  =====  ======  ======  ======  ======  =======  ======  =======  ======  ======  ======
 
-The model's rail is within 1.5 % of the transistors' at every corner. The
-step fit gives a coupling gain 0.02 to 0.04 above the 50 MHz figure of
-section 11.4, which is computed from the capacitances alone, and the model
-uses the fitted one.
+The model's rail is within 1.8 % of the transistors' at every corner, and
+within 1.9 % at the crossings (runs/crossings33.txt). The fitted input
+capacitance rose from about 3.5 to 4.1 pF on the schematic to 8.0 to
+8.6 pF with the detector and BigFET extracted, and the leak at 85 C now
+holds the level path's standby current.
 
-11.7 Curves and the kit's 3.3 V clamp
+11.9 Curves and the kit's 3.3 V clamp
 -------------------------------------
 
 The TLP I-V curve below is from ``make tlp-iv VARIANT=abeclamp33``
-(runs/tlp_iv33.txt, commit bfb43f9), with every block on its schematic.
-Each point is a 100 ns TLP with 2 ns edges from 50 Ohm, its current set in
-two passes. The rail follows the holding line from 4.2 to 4.8 V at 0.1 A
-to 4.7 to 5.2 V at 1 A and reaches 5.9 to 6.3 V at 2 A, under the 7.8 V
-stretch limit. The peak over the first 10 ns is 7.4 V at worst at 2 A
-(ss_hot).
+(runs/tlp_iv33.txt, commit COMMIT_CURVES), with the detector, the BigFET
+and the pad cell extracted. Each point is a 100 ns TLP with 2 ns edges from
+50 Ohm, its current set in two passes. The rail follows the holding line
+from 4.25 to 4.82 V at 0.1 A to 4.84 to 5.29 V at 1 A and reaches 5.95
+to 6.31 V at 2 A, under the 7.8 V stretch limit. The peak over the first 10 ns
+is 7.6 V at worst at 2 A (ss_hot).
 
 .. image:: tlp_iv33.png
 
 The standby current against temperature below is from ``make standby-temp
-VARIANT=abeclamp33`` (runs/standby_temp33.txt, commit bfb43f9). It rises
-from 0.2 nA at -40 C to 4.9 nA at tt and 11.2 nA at ff, 3.6 V, at 85 C,
-of which the minimum conductance across the ten BigFET rows' junctions is
-33 to 36 pA.
+VARIANT=abeclamp33`` (runs/standby_temp33.txt, commit COMMIT_CURVES), on
+the extracted blocks and on the schematic. On the extracted blocks it
+rises from 4.3 nA at -40 C to 5.8 nA at tt and 196 nA at ff, 3.6 V, at
+85 C, of which 3.3 to 3.6 nA is ngspice's minimum conductance across the
+merged BigFET's 1000 fingers; the schematic gives 0.6 nA at -40 C and
+191 nA at 85 C, ff. Before the level path the schematic drew 11.2 nA
+there (the record of commit bfb43f9), so at 85 C the level path carries
+most of the standby current.
 
 .. image:: standby_temp33.png
 
 The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, was run on
 the same stimuli by ``make kit-comparison VARIANT=abeclamp33``
-(runs/kit_clamp_comparison33.txt, commit bfb43f9) at the five corners,
-instantiated from the kit's own netlist. abeclamp33 runs on its
-schematics, the kit clamp alone. The table below gives the range of each
-figure over the five corners.
+(runs/kit_clamp_comparison33.txt, commit COMMIT_CURVES) at the five
+corners, instantiated from the kit's own netlist. abeclamp33 runs on its
+extracted blocks, the kit clamp alone on its schematic. The table below
+gives the range of each figure over the five corners.
 
 .. list-table::
    :header-rows: 1
@@ -1317,35 +1523,35 @@ figure over the five corners.
      - kit clamp
      - Limit
    * - Standby current, tt, 3.3 V
-     - 0.38 nA
+     - 5.83 nA
      - 1.85 nA
      - 200 nA, both met
    * - Standby current, ff, 3.6 V, 85 C
-     - 11.2 nA
+     - 196 nA
      - 80.8 nA
      - 5 uA, both met
    * - Supply current from 100 ns after a 2 ns power-on to 3.6 V
-     - 15.2 to 31.9 uA
+     - 17.3 to 38.6 uA
      - 613 to 712 mA
      - 100 uA, kit missed at every corner
    * - Clamp peak during the power-on edge
-     - 209 to 253 mA
+     - 204 to 250 mA
      - 614 to 712 mA
      -
    * - Supply current from 300 ns after the glitch, 1 pF and 1 nF
-     - 0.55 to 3.10 uA
+     - 0.45 to 2.51 uA
      - 0.05 to 0.17 uA
      - 10 uA, both met
    * - Rail at 1 A, mean of 30 to 90 ns
-     - 4.62 to 5.70 V
+     - 4.71 to 5.78 V
      - 3.57 to 4.10 V
      - 7.0 V, both met
    * - Rail peak, 0 to 10 ns of the 1 A pulse
-     - 5.82 to 6.16 V
+     - 5.87 to 6.25 V
      - 3.63 to 4.17 V
      -
    * - Area
-     - not drawn
+     - 27427 um2 (8231 + 14249 + 4946)
      - 15000 um2
      -
 
@@ -1354,34 +1560,44 @@ figure over the five corners.
 As at 1.8 V, the kit's clamp is fired by its RC timer on any fast edge, so
 a 2 ns power-on edge to 3.6 V leaves it drawing over 0.6 A a hundred
 nanoseconds later. abeclamp33 draws about 0.2 A for a few nanoseconds and
-never latches. The kit's clamp holds the rail 0.5 to 2.1 V lower at 1 A,
-part of which is the 0.21 Ohm of estimated straps that abeclamp33 carries
-and the kit's netlist leaves out, and it leaks about 7 times more.
+never latches. The kit's clamp holds the rail 0.8 to 2.2 V lower at 1 A,
+part of which is the 0.157 Ohm of straps that abeclamp33 carries and the
+kit's netlist leaves out, leaks 0.3 to 0.7 times as much, and takes about
+half the area of abeclamp33's three blocks.
 
-11.8 Application notes and limits
----------------------------------
+11.10 Application notes and limits
+----------------------------------
 
 - The variant is rated for 1 nF of decoupling on the domain, where the
   locked holding rows hold. With 10 nF the 40 V holding pulse from 50 Ohm
-  reaches the 4.3 to 5.5 V holding voltage only after 50 to 70 ns, and the
-  clamp takes it over late (on ratio 0.16 to 0.21, ripple up to 8.2 %, and
-  37 % at ss, -40 C with low passives). The holding loop itself keeps a
-  phase margin of 51 deg or more at 10 nF at every corner and 47.6 deg
-  at the crossings.
-- Every row of the variant is met at the crossings of its ranges (ss at
-  -40 C with passives low, ff at 85 C at 3.0 V and with passives high, sf
-  and fs at both temperatures), run by ``make crossings VARIANT=abeclamp33``
-  (runs/crossings33.txt, commit bfb43f9). The 1 nF on ratio is 0.52 at
-  worst there (ss_cold_plo) and the 1 pF climb 26.2 ns (ss_cold).
+  reaches the 4.6 to 5.7 V holding voltage only after 54 to 69 ns, and the
+  clamp takes it over late (on ratio 0.13 to 0.20, ripple 4.9 to 9.8 %,
+  and 24 % at ss, -40 C with low passives). The holding loop itself keeps
+  a phase margin of 50.1 deg or more at 10 nF at every corner and
+  crossing. The level path does not shorten that take-over.
+- Every row of the variant but one is met at the crossings of its ranges
+  (ss at -40 C with passives low, ff at 85 C at 3.0 V and with passives
+  high, sf and fs at both temperatures), run by ``make crossings
+  VARIANT=abeclamp33`` on the schematic and on the extracted blocks
+  (runs/crossings33.txt, commit 4a59aa5). The 1 pF holding climb reaches
+  31.6 ns at sf, -40 C on the extracted blocks, against 30 ns, and 28.0 ns
+  at worst on the schematic; it stands on signoff/pending with its
+  attempts (runs/holding_climb33_attempts.txt). The slow-charge rail is
+  6.57 V at worst there (ss_cold_plo, 10 nF at 10 mV/ns), the level 4.69 to
+  6.27 V, the level-held loop's margin 59.0 deg at worst and the 1 nF on
+  ratio 0.55 (ss_cold_plo).
 - The clamp stays off on a supply edge as long as the rail stays below the
-  holding voltage, 4.26 V at worst (ff, 85 C, passives high). A
-  regulator's overshoot on the domain must stay below about 4.2 V.
-- A charge that raises the rail more slowly than the coupled drive can
-  follow is not clamped until the rail is far above the holding voltage,
-  as in the 1.8 V macro, and the variant has no level trigger yet.
-- The variant's blocks are not drawn. Its strap and pad contact loads are
-  estimates (section 11.2), and the drawn detector, BigFET and pad cell,
-  their configurations and a layout fault are later work, listed on
-  signoff/pending.
-- Under a 1 A pad zap the pad reaches 6.1 to 7.4 V, above the 5.5 V
+  holding voltage, 4.31 V at worst (ff, 85 C, passives high, 1 pF), and a
+  slow rise stays unclamped below the level, 4.69 V at worst. A
+  regulator's overshoot on the domain must stay below about 4.3 V. An
+  over-voltage above the level, such as 5.4 V for 10 us, is clamped at
+  up to 1.2 A and released once the supply is back (section 11.5); the
+  supply must carry that current for as long as it lasts.
+- The level path draws the standby at 85 C: 196 nA at 3.6 V, ff, inside
+  the 5 uA row and above the 100 nA aim (signoff/pending,
+  runs/abeclamp33_level_sizing.txt).
+- Node A carries the pad cell's Msw and nothing else. Any load added on A
+  slows the 1 pF holding climb by about 5 ns a picofarad at ss, -40 C
+  (failure note 2.12), so no allowance is stated yet.
+- Under a 1 A pad zap the pad reaches 6.1 to 7.6 V, above the 5.5 V
   operating rating of the down diode for the length of the pulse.

@@ -22,7 +22,10 @@ edges (findings 20 to 24). The same reviewer's findings on the 3.3 V
 variant are rows 25 to 27, answered with the variant's schematic. The
 landed macro was then run on charges delivered more slowly than the
 testbenches' pulses, and the plan of its level trigger was read by one
-more reviewer (rows 28 to 32). The
+more reviewer (rows 28 to 32). With that level path landed, both
+variants were run on stress cases beyond their testbenches, and the plan
+of the 3.3 V level path, the drawn 3.3 V blocks and the placed core was
+read by one more reviewer (rows 33 to 39). The
 table below keeps every finding, the fix taken in this design, and the test
 or run that covers it. Figures are from the run named in the README's
 results table, with the detector and BigFET extracted and the pad cell on
@@ -312,9 +315,13 @@ coverage.
        temperature span, so one form cannot meet a 7.0 V slow-charge rail
        and its standby aim at once.
      - High
-     - Not fixed yet. The variant's level trigger and slow-charge rows are
-       later work, listed on signoff/pending.
-     - signoff/pending (abeclamp33_level_trigger).
+     - Fixed by the variant's own level path (row 33): six junctions
+       into 2.7 MOhm put the level at 4.69 V at ff, 85 C and 6.26 V at
+       ss, -40 C (extracted), and the standby at 3.6 V, 85 C is 196 nA,
+       inside 5 uA and above the 100 nA aim.
+     - trigger_level and trigger_level_floor, slow_charge_peak and
+       slow_charge_peak_10 in signoff/abeclamp33.toml; signoff/pending
+       (abeclamp33_standby_aim).
    * - 32
      - At -40 C with low passives a 10 nF holding pulse is not caught by
        the edge trigger, and the latch, fired far above the holding
@@ -331,3 +338,88 @@ coverage.
        (runs/crossings.txt, runs/cdomain_sweep.txt);
        runs/heavy_domain_cold_attempt1.txt to attempt4.txt;
        signoff/pending (heavy_domain_cold_crossings).
+   * - 33
+     - The plan rejected a junction stack for the 3.3 V level path,
+       although six 1 x 1 um junctions and an nfet_g5v0d10v5 pull-down
+       give about 4.3 to 4.6 V hot and 5.9 to 6.2 V cold, inside the 4.0
+       to 6.6 V window.
+     - Medium
+     - The first form was six junctions into 0.9 MOhm with Ml at
+       32 / 0.5 um and Ms as a pfet_g5v0d10v5 gated by B (4.46 and 6.09 V
+       on the schematic). The standby aim and the glitch release moved it
+       to 2.7 MOhm, Ml at 32 / 1 um and a reset Mr on G (failure notes
+       2.9 and 2.10). The level is 4.69 V at ff, 85 C and 6.26 V at ss,
+       -40 C, and a slow charge peaks at 6.59 V at worst (extracted).
+     - trigger_level (6.6 V, ss_cold), trigger_level_floor (4.0 V,
+       ff_hot and ff_hot_phi), slow_charge_peak and slow_charge_peak_10
+       (7.0 V) at every corner; runs/crossings33.txt (6.57 V at worst);
+       the planted fault level33_gate_grounded.
+   * - 34
+     - Over most of the detector's height metal 4 is node A and metal 5
+       node F across the stacked MIM capacitors, so a VDD or VSS pin
+       stripe over the whole core would put a pin on another net's metal.
+     - Medium
+     - Not fixed yet: the placeable core of each variant, with its pins
+       over the BigFET only and the MIM footprint as an obstruction, is
+       the next work.
+     - None yet.
+   * - 35
+     - One picofarad on node A uses up the 3.3 V holding climb's margin,
+       and no load allowance or return is stated for A.
+     - Medium
+     - The drawn detector already adds about 0.45 pF to A in its
+       extraction, and the climb at ss, -40 C went from 27.3 to 30.7 ns.
+       Rn at 2.0 um brings it to 28.9 ns at every corner; the sf_cold
+       crossing stays at 31.6 ns (failure note 2.12). About 5 ns a
+       picofarad remain, so no allowance is stated yet; the placeable core
+       with an allowance for each variant is the next work.
+     - holding_climb at every corner; runs/crossings33.txt;
+       runs/holding_climb33_attempts.txt; signoff/pending
+       (abeclamp33_holding_climb_crossing).
+   * - 36
+     - Once the 3.3 V detector has its layout key, the variant's faults,
+       which patch its schematics, change nothing that is simulated.
+     - Medium
+     - rn33_tenfold, diode33_dropped and diode33_dropped_model are
+       patches to layout/abeclamp33_detector.tcl with a build key, as the
+       1.8 V faults are, beside the new level33_gate_grounded. They fail
+       poweron_current (19 to 81 mA), holding_voltage (3.81 V),
+       model_holding_voltage (3.60 V) and slow_charge_peak_10 (12.2 to
+       17.6 V).
+     - The [[fault]] entries of signoff/abeclamp33.toml, caught in the
+       run of the README.
+   * - 37
+     - The 1.8 V core's two outlines add to more than its area budget
+       before any strap is drawn.
+     - Low
+     - Not fixed yet: the placeable core and its area figure are the next
+       work.
+     - None yet.
+   * - 38
+     - The level path closes a second loop when it holds a weak source at
+       its level, with no stability shown.
+     - Medium
+     - A row of each configuration, the phase margin of that loop by
+       Tian's method at 1 nF and 10 nF at every corner. The 3.3 V loop has
+       62.5 deg at worst (ss_cold, 1 nF); at ff, 85 C its gain stays under
+       0 dB, so it has no crossover, and its least return difference is
+       0.48 (ff_hot_phi, 1 nF). The 1.8 V loop misses: 35 to 38 deg at
+       1 nF at tt, ss_cold and ff_hot, and its phase has passed -180 deg
+       at ss_hot and ff_hot_phi, after three recorded attempts.
+     - level_loop_phase_margin in signoff/abeclamp.toml and
+       signoff/abeclamp33.toml; runs/level_loop_attempts.txt;
+       signoff/pending (abeclamp:spec:level_loop_phase_margin).
+   * - 39
+     - Smaller points: the 3.3 V strap estimates add to 0.208 Ohm against
+       0.20 Ohm; a stack 0.4 to 0.8 V below its level still passes a
+       quarter to a half of its threshold current, so the 100 nA aim needs
+       several MOhm; the 3.3 V BigFET's outline is larger than planned;
+       the core's strap loads can sit only at its pins.
+     - Low
+     - The drawn BigFET has a third licon column on every inner strip,
+       and its script prints 0.0817 and 0.0753 Ohm, 0.157 Ohm together,
+       which the top level carries. The level path's load is 2.7 MOhm,
+       and the standby 196 nA. The BigFET's outline is 187.0 x 76.2 um,
+       14,249 um2. The core's strap loads are the next work.
+     - rail_1a of signoff/abeclamp33_bigfet.toml (5.78 V at ss_cold);
+       runs/abeclamp33_level_sizing.txt.

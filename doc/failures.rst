@@ -584,3 +584,21 @@ Ct's top-plate contacts, which the kit forbids; the two plates now lie
 exactly one over the other, and node A leaves Cf's metal 4 up a riser
 above Ct. Mr's source first reached VSS through its own guard ring and the
 substrate, which lvs rejects; it now drops on metal 3 to Ct's bottom plate.
+
+2.12 The extracted detector climbed past 30 ns
+----------------------------------------------
+
+The first sign-off run of the variant with its detector drawn missed the
+locked holding-climb row: 30.7 ns at ss, -40 C against 30 ns, where the
+schematic with the level path gave 27.3 ns. The extraction puts about
+0.45 pF more on node A, 0.24 pF to VSS and 0.18 pF to F, most of it the
+metal 4 over the stacked MIM capacitors counted against metal 3 and
+metal 5, and a 0.24 pF capacitor added to A in the schematic alone gave
+28.5 ns. Two fixes were run with the drawn detector: Ct cut to 50 x 47 and
+50 x 45 um gave 29.7 and 29.1 ns, but took the holding loop's least
+margin to 45.8 and 45.4 deg and its 1 nF ripple to 4.7 and 4.8 %; Rn cut
+from 2.8 to 2.0 um gave 28.9 ns with the margin at 50.1 deg and the
+ripple at 3.9 %, and was kept. With the lower Rn the level-held loop's
+gain at ff, 85 C stays just under 0 dB, so that loop has no crossover
+there (section 11.5 of the datasheet), and the loop-gain testbench prints
+such a loop's margin as 180 deg instead of stopping without a figure.

@@ -476,9 +476,10 @@ def plot(entries, corners, blocks, caption, path, pairing=Pairing()):
     areas = {name: area for name, _, _, area, _ in blocks}
     bottom = 0.0
     if pairing.drawn:
-        for name, label, shade in (("abeclamp_detector", "detector", "#1f5fa8"),
-                                   ("abeclamp_bigfet", "BigFET", "#5b8fd0"),
-                                   ("abeclamp_pad", "pad cell", "#a9c4e8")):
+        for block, label, shade in (("detector", "detector", "#1f5fa8"),
+                                    ("bigfet", "BigFET", "#5b8fd0"),
+                                    ("pad", "pad cell", "#a9c4e8")):
+            name = f"{pairing.name}_{block}"
             axis.bar(0, areas[name], 0.6, bottom=bottom, color=shade,
                      label=label, edgecolor="white")
             bottom += areas[name]

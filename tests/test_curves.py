@@ -2,6 +2,7 @@
 # test_curves.py  Checks of the curve drivers' own logic
 # ==============================================================================
 
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -236,6 +237,8 @@ def test_cut_output_fails():
 
 MACRO = variant()
 MACRO33 = variant("abeclamp33")
+# The variant as it stood before it was drawn, for the schematic-only path
+UNDRAWN33 = dataclasses.replace(MACRO33, drawn=False)
 GOOD_STANDBY33 = (CASES / "sim_standby33_good.log").read_text()
 
 
@@ -253,7 +256,8 @@ def variant_root(tmp_path, vrail="5.5"):
 
 def test_view_follows_the_layout():
     assert curves.view(MACRO) == curves.EXTRACTED
-    assert curves.view(MACRO33) == curves.UNDRAWN
+    assert curves.view(MACRO33) == curves.EXTRACTED
+    assert curves.view(UNDRAWN33) == curves.UNDRAWN
     assert curves.UNDRAWN.startswith("schematic, every block on its schematic")
 
 
@@ -306,7 +310,8 @@ def test_unknown_variant_fails_before_any_run(capsys):
 
 def test_views_of_each_variant():
     assert standby_temp.views_of(MACRO) == ("extracted", "schematic")
-    assert standby_temp.views_of(MACRO33) == ("schematic",)
+    assert standby_temp.views_of(MACRO33) == ("extracted", "schematic")
+    assert standby_temp.views_of(UNDRAWN33) == ("schematic",)
 
 
 def test_gmin_current_of_the_variant():
@@ -338,8 +343,10 @@ def test_standby_notes_of_each_view():
     assert "1.8 nA at 1.8 V and 1.98 nA at 1.98 V" in drawn
     assert "(18 pA at 1.8 V)" in drawn
     assert "200 nA at tt, 1.8 V, 27 C and 5 uA at ff, 1.98 V, 85 C" in drawn
+    drawn33 = " ".join(" ".join(lines) for lines in standby_temp.notes(MACRO33))
+    assert "about 3.3 nA at 3.3 V and 3.6 nA at 3.6 V" in drawn33
     schematic = " ".join(" ".join(lines)
-                         for lines in standby_temp.notes(MACRO33))
+                         for lines in standby_temp.notes(UNDRAWN33))
     assert "33 pA at 3.3 V and 36 pA at 3.6 V" in schematic
     assert "(benches/abeclamp33/leakage.sp)" in schematic
     assert "tt (3.30 V) and ff_hot (ff, 3.60 V" in schematic

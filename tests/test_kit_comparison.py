@@ -363,7 +363,7 @@ def test_drawn_variant_needs_its_layout(tmp_path):
 def test_kit_cell_missing_from_its_gds_fails(tmp_path):
     gds = write_cell(tmp_path / "kit.gds", comparison.KIT_CELL, 4.0, 20.0)
     with pytest.raises(ValueError, match=HV_CELL):
-        comparison.block_areas(tmp_path, gds, PAIRING33)
+        comparison.block_areas(tmp_path, gds, UNDRAWN33)
 
 
 def test_variant_record_says_schematic_and_no_area():
@@ -401,7 +401,17 @@ def test_hv_cell_kept():
 def test_variant_plot_written(tmp_path):
     path = tmp_path / "plot.png"
     comparison.plot(table(), CORNERS, [(HV_CELL, 75.0, 200.0, 15000.0, "kit")],
-                    "caption", path, PAIRING33)
+                    "caption", path, UNDRAWN33)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_drawn_variant_plot_written(tmp_path):
+    path = tmp_path / "plot.png"
+    blocks = [("abeclamp33_detector", 143.0, 57.0, 8231.0, "drawn"),
+              ("abeclamp33_bigfet", 187.0, 76.0, 14249.0, "drawn"),
+              ("abeclamp33_pad", 84.0, 59.0, 4946.0, "drawn"),
+              (HV_CELL, 75.0, 200.0, 15000.0, "kit")]
+    comparison.plot(table(), CORNERS, blocks, "caption", path, PAIRING33)
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
 

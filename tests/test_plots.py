@@ -2,6 +2,7 @@
 # test_plots.py  Checks of the curve plots and their data
 # ==============================================================================
 
+import dataclasses
 import subprocess
 import sys
 from pathlib import Path
@@ -127,10 +128,14 @@ def test_standby_floor_differing_raises():
 # Plots of the 3.3 V variant
 # ------------------------------------------------------------------------------
 
+# record_standby_temp33.txt is the variant's record from before it was
+# drawn, on its schematic alone; record_standby_temp33_drawn.txt is the
+# drawn variant's, with both views.
 VARIANT_SCRIPTS = {"plot_tlp_iv": "record_tlp_iv33.txt",
-                   "plot_standby_temp": "record_standby_temp33.txt"}
+                   "plot_standby_temp": "record_standby_temp33_drawn.txt"}
 IV33 = read_tables((CASES / "record_tlp_iv33.txt").read_text())
 STANDBY33 = read_tables((CASES / "record_standby_temp33.txt").read_text())
+UNDRAWN33 = dataclasses.replace(variant("abeclamp33"), drawn=False)
 
 
 def run_variant_plot(script, variant_name, record, png):
@@ -196,7 +201,8 @@ def test_standby_settings_of_the_variant():
 
 
 def test_standby_floor_of_the_schematic_rows():
-    assert plot_standby_temp.floor_view(variant("abeclamp33")) == "schematic"
+    assert plot_standby_temp.floor_view(variant("abeclamp33")) == "extracted"
+    assert plot_standby_temp.floor_view(UNDRAWN33) == "schematic"
     assert plot_standby_temp.floor_view(variant()) == "extracted"
     assert plot_standby_temp.gmin_floor(STANDBY33, "tt", "schematic") == \
         pytest.approx(0.033)
@@ -210,5 +216,5 @@ def test_standby_floor_of_the_schematic_rows():
 def test_standby_plot_notes():
     drawn, = plot_standby_temp.notes(variant(), 1.8)
     assert "about 1.8 nA at 1.8 V" in drawn
-    schematic, = plot_standby_temp.notes(variant("abeclamp33"), 3.3)
+    schematic, = plot_standby_temp.notes(UNDRAWN33, 3.3)
     assert "33 pA at 3.3 V" in schematic and "not drawn" in schematic

@@ -33,7 +33,7 @@ def test_default_keeps_the_plain_names():
 
 def test_variant_names_its_files():
     macro = variant("abeclamp33")
-    assert not macro.drawn
+    assert macro.drawn
     assert macro.limits == "signoff/abeclamp33.limits.toml"
     assert macro.output("doc", "standby_temp", "png") == \
         "doc/standby_temp33.png"

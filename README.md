@@ -120,54 +120,57 @@ worst at the slow corners, which run with high resistance.
 ## 2 Results
 
 The table below holds every row of the two configurations of kind models,
-from spec/table.md of `signoff run signoff/abeclamp.toml` at commit a35c2ec
-and `signoff run signoff/abeclamp33.toml` at commit 254fb88, whose variant
-is the one of a35c2ec, both on 2026-12-24. The first ends
-SIGNOFF OPEN, because its one failing item, heavy_domain_on, is on
-signoff/pending, and the second ends SIGNOFF PASS. The 1.8 V macro's
-detector, BigFET and pad cell are simulated from their extracted netlists
-(capacitance only, with the strap and contact resistances above), and the
-3.3 V variant from its schematics with estimated straps, both with junction
-areas. Every ESD figure is the mean
+from spec/table.md of `signoff run signoff/abeclamp.toml` and `signoff run
+signoff/abeclamp33.toml` at commit 4a59aa5, on 2026-12-24. The first ends
+SIGNOFF OPEN, because its two failing items, heavy_domain_on and
+level_loop_phase_margin, are on signoff/pending, and the second ends
+SIGNOFF PASS. In both variants the detector, the BigFET and the pad cell
+are simulated from their extracted netlists (capacitance only, with the
+strap and contact resistances above), with junction areas. Every ESD figure is the mean
 from 30 to 90 ns of the pulse unless the row says otherwise. The rows are
 held at the four corners of each specification and at ff_hot_phi (ff, the
 greatest supply, 85 C, resistors and capacitors high), a crossing added as
 a fifth corner. The rows from fast_edge_release on are the project's own,
 and "not held" marks a row that one configuration holds and the other does
-not. The variant has no level trigger yet, so it holds no slow-charge row.
+not.
 
 | Row | Unit | abeclamp limit | abeclamp worst | abeclamp33 limit | abeclamp33 worst |
 |---|---|---|---|---|---|
-| function_typical: Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | V | at most 4 | 3.3163 at tt, met | at most 7 | 5.1937 at tt, met |
-| function_corners: Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | V | at most 4 | 3.6447 at ss_cold, met | at most 7 | 5.6953 at ss_cold, met |
-| rail_1a: Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns | V | at most 4 | 3.6448 at ss_cold, met | at most 7 | 5.6954 at ss_cold, met |
-| holding_voltage: Holding voltage, fast process, 85 C | V | at least 2.1 | 2.8382 at ff_hot, met | at least 3.85 | 4.3334 at ff_hot, met |
-| holding_stays_on: Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C |  | at least 0.5 | 0.94891 at ss_cold cdomain=1e-09, met | at least 0.5 | 0.61572 at ss_cold cdomain=1e-09, met |
-| holding_loop_settled: Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | % | at most 5 | 1.2481 at ff_hot_phi cdomain=1e-09, met | at most 5 | 2.8502 at ff_hot_phi cdomain=1e-09, met |
-| holding_voltage_mismatch: Holding voltage over 10 mismatch samples, fast process, 85 C | V | at least 2.1 | 2.8324 at ff_hot sample 4, met | at least 3.85 | 4.3248 at ff_hot sample 6, met |
-| rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.2841 at ss_hot, met (stretch) | at most 7.8 | 6.327 at ss_hot, met (stretch) |
-| pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.19609 at tt, met (stretch) | at most 0.7 | 0.29292 at ss_hot, met (stretch) |
-| poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.025 at ff_hot_phi, met | at most 100 | 31.888 at ff_hot_phi, met |
-| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 7.2332 at ff_hot_phi cdomain=1e-09, met | at most 10 | 3.0966 at ff_hot_phi cdomain=1e-09, met |
-| leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 2.7074 at tt, met | at most 200 | 0.38402 at tt, met |
-| leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 42.319 at ff_hot, met | at most 5000 | 11.167 at ff_hot, met |
-| model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 0.82408 at ff_hot_phi, met | at most 10 | 1.4119 at ss_hot, met |
-| fast_edge_release: Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | mV | at most 180 | 8.7251 at ff_hot, met | at most 330 | 57.792 at ff_hot_phi, met |
-| model_holding_voltage: Holding voltage of the model as fitted, fast, 85 C | V | at least 2.1 | 2.8059 at ff_hot, met | at least 3.85 | 4.1563 at ff_hot, met |
-| loop_phase_margin: Phase margin of the holding loop at 1 pF, 1 nF and 10 nF, latched by a DC current, opened at the detector's supply | deg | at least 45 | 48.878 at ss_cold cdomain=1e-09, met | at least 45 | 51.023 at ss_cold cdomain=1e-08, met |
-| heavy_domain_settled: Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | % | at most 5 | 2.0202 at ss_hot cdomain=1e-08, met | at most 5 | 8.2411 at ss_hot cdomain=1e-08, missed (stretch) |
-| heavy_domain_on: Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain |  | at least 0.8 | 0.47469 at ss_hot cdomain=1e-08, missed | at least 0.8 | 0.16314 at ss_cold cdomain=1e-08, missed (stretch) |
-| fast_edge_peak: Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | V | at most 5 | 4.5387 at ff_hot ipulse=1, met | at most 8 | 6.2758 at ss_hot ipulse=1, met |
-| fast_edge_peak_2a: Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | V | no limit | 6.6538 at tt ipulse=2, measured (stretch) | no limit | 7.093 at tt ipulse=2, measured (stretch) |
-| pad_voltage: Pad voltage, 1 A TLP from PAD to VSS, with the up diode's contacts as a wire load | V | at most 5.5 | 5.3202 at ss_cold, met | no limit | 6.7504 at tt, measured (stretch) |
-| slow_charge_peak: Rail peak over the run, 50 V source behind the resistor that charges the domain at 1 or 100 mV/ns, unpowered rail | V | at most 4.5 | 3.9998 at ss_cold cdomain=1e-08 rate=1000000.0, met |  | not held |
-| slow_charge_peak_10: Rail peak over the run, 50 V source behind the resistor that charges the domain at 10 mV/ns, unpowered rail | V | at most 4.5 | 4.1572 at ss_cold cdomain=1e-08 rate=10000000.0, met |  | not held |
-| trigger_level: Rail at which the clamp current first exceeds 10 mA on a 1 V/us ramp through 1 Ohm, slow, -40 C | V | at most 4.1 | 4.0013 at ss_cold, met |  | not held |
-| holding_climb: Time from the start of the holding pulse into 1 pF until the rail first comes within 1 % of the holding voltage | ns |  | not held | at most 30 | 26.235 at ss_cold cdomain=1e-12, met |
+| function_typical: Rail voltage, 1 A TLP from PAD to VSS, whole macro, typical | V | at most 4 | 3.3163 at tt, met | at most 7 | 5.2924 at tt, met |
+| function_corners: Rail voltage, 1 A TLP from PAD to VSS, whole macro, every corner | V | at most 4 | 3.6447 at ss_cold, met | at most 7 | 5.7803 at ss_cold, met |
+| rail_1a: Rail voltage, 1 A, 100 ns TLP, 2 ns rise, 50 ohm, mean of 30 to 90 ns | V | at most 4 | 3.6448 at ss_cold, met | at most 7 | 5.7805 at ss_cold, met |
+| holding_voltage: Holding voltage, fast process, 85 C | V | at least 2.1 | 2.8382 at ff_hot, met | at least 3.85 | 4.4012 at ff_hot, met |
+| holding_stays_on: Least clamp current from 10 to 95 ns of the holding pulse over its mean, slow process, -40 C |  | at least 0.5 | 0.94891 at ss_cold cdomain=1e-09, met | at least 0.5 | 0.62009 at ss_cold cdomain=1e-09, met |
+| holding_loop_settled: Rail peak to peak from 30 to 90 ns of the holding pulse, in percent of its mean | % | at most 5 | 1.2481 at ff_hot_phi cdomain=1e-09, met | at most 5 | 3.916 at ff_hot_phi cdomain=1e-09, met |
+| holding_voltage_mismatch: Holding voltage over 10 mismatch samples, fast process, 85 C | V | at least 2.1 | 2.8324 at ff_hot sample 4, met | at least 3.85 | 4.3788 at ff_hot sample 2, met |
+| rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.2841 at ss_hot, met (stretch) | at most 7.8 | 6.3129 at ss_hot, met (stretch) |
+| pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.19609 at tt, met (stretch) | at most 0.7 | 0.315 at ss_hot, met (stretch) |
+| poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.025 at ff_hot_phi, met | at most 100 | 38.594 at ff_hot_phi, met |
+| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 7.2332 at ff_hot_phi cdomain=1e-09, met | at most 10 | 2.5125 at ff_hot_phi cdomain=1e-09, met |
+| leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 2.7074 at tt, met | at most 200 | 5.8316 at tt, met |
+| leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 42.319 at ff_hot, met | at most 5000 | 195.89 at ff_hot, met |
+| model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 0.82408 at ff_hot_phi, met | at most 10 | 1.7346 at ss_hot, met |
+| fast_edge_release: Rail below the supply 30 ns after a 2 A, 50 ohm pulse with 0.2 ns edges on VDD, supply through 1 ohm, PAD at VSS through 1 kohm | mV | at most 180 | 8.7251 at ff_hot, met | at most 330 | 104.92 at ff_hot_phi, met |
+| model_holding_voltage: Holding voltage of the model as fitted, fast, 85 C | V | at least 2.1 | 2.8059 at ff_hot, met | at least 3.85 | 4.2027 at ff_hot, met |
+| loop_phase_margin: Phase margin of the holding loop at 1 pF, 1 nF and 10 nF, latched by a DC current, opened at the detector's supply | deg | at least 45 | 48.878 at ss_cold cdomain=1e-09, met | at least 45 | 50.126 at ff_hot_phi cdomain=1e-08, met |
+| heavy_domain_settled: Rail peak to peak, 30 to 90 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain | % | at most 5 | 2.0202 at ss_hot cdomain=1e-08, met | at most 5 | 9.7991 at ff_hot_phi cdomain=1e-08, missed (stretch) |
+| heavy_domain_on: Least over mean clamp current, 10 to 95 ns after the rail reaches the holding voltage, 40 V TLP from 50 Ohm into a 10 nF domain |  | at least 0.8 | 0.47469 at ss_hot cdomain=1e-08, missed | at least 0.8 | 0.12738 at ss_cold cdomain=1e-08, missed (stretch) |
+| fast_edge_peak: Rail peak over the first 10 ns of a 1 A TLP with 0.2 ns edges, unpowered rail, PAD at VSS through 1 kOhm | V | at most 5 | 4.5387 at ff_hot ipulse=1, met | at most 8 | 6.333 at ss_hot ipulse=1, met |
+| fast_edge_peak_2a: Rail peak over the first 10 ns of a 2 A TLP with 0.2 ns edges, printed for the datasheet | V | no limit | 6.6538 at tt ipulse=2, measured (stretch) | no limit | 7.2753 at tt ipulse=2, measured (stretch) |
+| pad_voltage: Pad voltage, 1 A TLP from PAD to VSS, with the up diode's contacts as a wire load | V | at most 5.5 | 5.3202 at ss_cold, met | no limit | 6.8491 at tt, measured (stretch) |
+| slow_charge_peak: Rail peak over the run, 50 V source behind the resistor that charges the domain at 1 or 100 mV/ns, unpowered rail | V | at most 4.5 | 3.9998 at ss_cold cdomain=1e-08 rate=1000000.0, met | at most 7 | 6.2388 at ss_cold cdomain=1e-08 rate=1000000.0, met |
+| slow_charge_peak_10: Rail peak over the run, 50 V source behind the resistor that charges the domain at 10 mV/ns, unpowered rail | V | at most 4.5 | 4.1572 at ss_cold cdomain=1e-08 rate=10000000.0, met | at most 7 | 6.5854 at ss_cold cdomain=1e-08 rate=10000000.0, met |
+| trigger_level: Rail at which the clamp current first exceeds 10 mA on a 1 V/us ramp through 1 Ohm, slow, -40 C | V | at most 4.1 | 4.0013 at ss_cold, met | at most 6.6 | 6.2579 at ss_cold, met |
+| holding_climb: Time from the start of the holding pulse into 1 pF until the rail first comes within 1 % of the holding voltage | ns |  | not held | at most 30 | 28.89 at ss_cold cdomain=1e-12, met |
+| trigger_level_floor: Rail at which the clamp current first exceeds 10 mA on a 1 V/us ramp through 1 Ohm, fast, 85 C | V |  | not held | at least 4 | 4.6886 at ff_hot, met |
+| level_loop_phase_margin: Phase margin of the loop that the level path closes when it holds a weak source (1 mA, 0.4 mA) at its level without a latch, opened at the detector's supply | deg | at least 45 | -22.584 at ff_hot_phi cdomain=1e-09, missed | at least 45 | 62.461 at ss_cold cdomain=1e-09, met |
+| overvoltage_release: Supply current from 3 us after a 5.4 V, 10 us over-voltage on 3.6 V through 0.5 Ohm, 1 nF domain | uA |  | not held | at most 10 | 0.20188 at ff_hot, met |
+| overvoltage_current: Mean clamp current during that over-voltage | mA |  | not held | no limit | 1181.1 at ff_hot_phi, measured (stretch) |
+| overvoltage_energy: Energy into the BigFET during that over-voltage | uJ |  | not held | no limit | 56.995 at ff_hot_phi, measured (stretch) |
 
 `signoff run signoff/abeclamp_detector.toml` (drc, lvs, pex, holding voltage
 2.80 V at ff_hot) and `signoff run signoff/abeclamp_bigfet.toml` (drc, lvs,
-pex, rail at 1 A) end SIGNOFF PASS at the same commit.
+pex, rail at 1 A) end SIGNOFF PASS at commit a35c2ec.
 `signoff run signoff/abeclamp_pad.toml` ends SIGNOFF OPEN: drc, pex, its
 rows on the drawn cell (gate 0.171 V above the rail, pad 5.30 V) and its
 planted fault pass, and lvs is open. Read back from the GDS, Magic leaves
@@ -176,20 +179,34 @@ cell's own extraction from Magic's database connects them and matches the
 schematic in signoff's pex check. That item is on signoff/pending with the
 reason.
 
+The 3.3 V blocks have configurations of their own, with their locked
+limits. At commit 4a59aa5 `signoff run signoff/abeclamp33_detector.toml`
+(drc, lvs, pex, holding voltage 4.40 V at ff_hot, the planted fault
+mn33_gate_open) and `signoff run signoff/abeclamp33_bigfet.toml` (drc,
+lvs, pex, rail at 1 A 5.78 V at ss_cold) end SIGNOFF PASS, and `signoff
+run signoff/abeclamp33_pad.toml` ends SIGNOFF OPEN on the same lvs item as
+the 1.8 V pad cell, whose diodes these are (14 nets, 9 cathodes open),
+with drc, pex, its rows (rail 5.77 V, gate 0.327 V above the rail, pad
+7.44 V at worst) and its planted fault passing. That item is on
+signoff/pending too.
+
 `make pad-lvs`, which `make test` runs once the layout is drawn, stands in
-for that item. It reads build/layout/abeclamp_pad.gds back into Magic with
-its hierarchy, where the cathodes are connected, and compares the netlist
-with circuits/abeclamp_pad.sp in netgen under build/pad_lvs. Magic names
+for both items. It reads build/layout/abeclamp_pad.gds and
+build/layout/abeclamp33_pad.gds back into Magic with their hierarchy,
+where the cathodes are connected, and compares each netlist with its
+schematic, circuits/abeclamp_pad.sp and circuits/abeclamp33_pad.sp, in
+netgen under build/pad_lvs/<cell>. Magic names
 Rsec sky130_fd_pr__res_high_po_0p35, which layout/pad_lvs_setup.tcl equates
 with the schematic's sky130_fd_pr__res_high_po. The target fails unless
-netgen's final result is a unique match (measure/lvs_verdict.py). Property
+netgen's final result for each cell is a unique match
+(measure/lvs_verdict.py). Property
 errors are accepted within that verdict, because the read-back netlist has
 no rs_int and no w for Rsec, and gives the diodes' area and perimeter in
 other units. Device sizes are held by pex.
 
 The standby figures include ngspice's minimum conductance across
 each junction of the merged BigFET's 1000 fingers, about 1.8 nA at 1.8 V
-(failure note 1.10).
+(failure note 1.10) and 3.3 nA at 3.3 V in the variant.
 
 The holding loop was redesigned for domains of several nF (failure notes
 1.18 to 1.21 and 1.28 to 1.29). On the same testbenches the first detector
@@ -211,28 +228,47 @@ heavy_domain_on. At ss_cold_plo and fs_cold a 10 nF rail rises at about
 0.07 V/ns, too slowly for the edge trigger, and the latch fires from the
 level about 15 ns after the rail's reach, so the on ratio there is near 0
 (signoff/pending). The variant's crossings are run by `make crossings
-VARIANT=abeclamp33` on its schematic (runs/crossings33.txt, commit
-bfb43f9), and every row of its specification and every binding row of its
-own is met there. Its 10 nF stretch rows miss there too.
+VARIANT=abeclamp33` on its schematic and on its extracted blocks
+(runs/crossings33.txt, commit 4a59aa5). Every row of its specification
+and of its own is met there on the schematic, and on the extracted blocks
+but for the 1 pF holding climb at sf_cold, 31.6 ns against 30 ns, which
+is on signoff/pending with its attempts (runs/holding_climb33_attempts.txt,
+failure note 2.12). Its 10 nF stretch rows miss there too.
 
 The level trigger was added because a charge that raises the rail more
 slowly than about 0.1 V/ns was never clamped below 85 C: the landed macro
 left a 1 nF domain at 7.3 V at 1 mV/ns and near 20 V at 10 mV/ns (failure
 note 1.26). The level is 2.94 V at ff, 85 C to 4.00 V at ss, -40 C, and
 `make slow-charge` draws the rail under a slow charge at tt and ss_cold
-(runs/slow_charge.txt, doc/slow_charge.png).
+(runs/slow_charge.txt, doc/slow_charge.png). The variant's level path, six
+junctions into 2.7 MOhm, fires at 4.69 V at ff, 85 C to 6.26 V at ss,
+-40 C, holds a slow charge at 6.59 V at worst against its 7.0 V row, and
+releases after a 5.4 V, 10 us over-voltage at every corner (datasheet
+section 11.5). Its standby at 3.6 V, 85 C, 196 nA, is inside the locked
+5 uA and above the 100 nA aim (signoff/pending).
+
+The loop that each level path closes when a source too weak to latch is
+held at the level has a row of each configuration. The variant's has
+62.5 deg of phase margin at worst, and at ff, 85 C its gain stays under
+0 dB. The 1.8 V macro's misses, 35 to 38 deg at 1 nF and past -180 deg at
+ss_hot and ff_hot_phi, after three recorded attempts
+(runs/level_loop_attempts.txt, failure note 1.31, signoff/pending).
 
 ### 2.1 Layout
 
-The two drawn blocks are shown below, rendered from the GDS by
-layout/render.py (`make pictures`). Areas are the bounding boxes of the
-drawn cells.
+The drawn blocks of both variants are shown below, rendered from the GDS
+by layout/render.py (`make pictures`). Areas are the bounding boxes of the
+drawn cells, those of the variant from signoff's area figure at commit
+4a59aa5.
 
 | Block | Size | Area |
 |---|---|---|
 | abeclamp_detector | 112.3 x 71.0 um | 7977 um2 |
 | abeclamp_bigfet | 128.0 x 73.0 um | 9344 um2 |
 | abeclamp_pad | 84.4 x 58.6 um | 4946 um2 |
+| abeclamp33_detector | 143.4 x 57.4 um | 8231 um2 |
+| abeclamp33_bigfet | 187.0 x 76.2 um | 14249 um2 |
+| abeclamp33_pad | 84.4 x 58.6 um | 4946 um2 |
 
 ![abeclamp_detector](doc/abeclamp_detector.png)
 
@@ -254,6 +290,19 @@ metal 4 and 5 buses at both ends. With one licon column it was 95.0 x
 a p+ ring on VSS, the down diode's eight stripes in p+ rings inside an
 n-well ring on VDD, and Rsec, the secondary diodes and Msw beside GATE.
 
+The variant's blocks follow the same plans on thick-oxide devices
+(datasheet section 11.6). Its detector lays Cf exactly over Ct, because
+the two are the same size and Cf's plate edge may not cross Ct's contacts;
+its level path's RL, sixty 50 um segments, reaches out left of the
+capacitors. Its BigFET has three licon columns on every inner strip, and
+its pad cell carries Msw's n-well under the thick-oxide marker.
+
+![abeclamp33_detector](doc/abeclamp33_detector.png)
+
+![abeclamp33_bigfet](doc/abeclamp33_bigfet.png)
+
+![abeclamp33_pad](doc/abeclamp33_pad.png)
+
 ### 2.2 Behavioural model
 
 models/abeclamp.va is a Verilog-A model of the clamp between VDD and VSS,
@@ -266,7 +315,8 @@ corner to the extracted detector and BigFET: G and tau from a small rail
 step, Vh and Ron from pulses of 0.1 to 0.75 A, the fully driven BigFET from
 1.5 and 2 A, and the standby current from a slow ramp. It then runs model
 and transistors on the same 1 A pulse. In the run of the table above their
-rails agree within 1.2 % at every corner (model_rail_1a). The equations, the parameters at each corner
+rails agree within 1.2 % at every corner (model_rail_1a), and the
+variant's within 1.8 % on its drawn blocks. The equations, the parameters at each corner
 and the model's limits are in section 7 of the datasheet. `make rail` runs
 twenty fitted models on a resistive bus under a 1 A TLP and a 2 kV HBM
 pulse, and checks the model once against three extracted clamps
@@ -311,7 +361,8 @@ commit, and draws its picture under doc/ from that record.
 
 `make crossings`, `make tlp-iv`, `make standby-temp` and `make
 kit-comparison` take `VARIANT=abeclamp33` for the 3.3 V variant, which is
-simulated on its schematic and compared with the kit's
+simulated on its extracted blocks as its configuration lists them (the
+standby curve on its schematic too) and compared with the kit's
 sky130_fd_io__top_hvclamp. Its records and pictures carry the suffix 33
 (runs/crossings33.txt, runs/tlp_iv33.txt, doc/tlp_iv33.png).
 
@@ -328,9 +379,9 @@ $PDK_ROOT, and Python 3 with numpy, matplotlib, pytest and the klayout
 module (requirements.txt). The pictures are
 drawn by the Python in $PYTHON_EXE (/opt/eda/bin/python3 by default).
 
-The planted faults of the 1.8 V macro are patches to the layout scripts,
-each applied by signoff to a copy of the project and redrawn there, and
-those of the 3.3 V variant are patches to its schematics. The string tap is
+The planted faults of both variants are patches to the layout scripts,
+each applied by signoff to a copy of the project and redrawn there,
+because the drawn blocks are simulated from their extractions. The string tap is
 planted twice, once for the transistors' row and once for the model, whose
 fitted holding voltage falls from 2.765 V to 1.41 V. One NPN left out of a
 stage is no longer a fault that the holding row can see, because the other
@@ -344,12 +395,15 @@ NPN of the stage carries the string (failure note 1.20).
 | mn_gate_open | the via from Mn's gate bars to B left out | lvs of abeclamp_detector |
 | pad_tap_via_spacing | Msw's VDD tap via drawn 0.06 um from the gate lead on A | drc of abeclamp_pad |
 | level_gate_grounded | the lead of node G drawn from the level path's load across every segment's end, so Ml's gate sits on VSS | slow_charge_peak_10, 6.9 to 18.1 V at 10 mV/ns |
-| rn33_tenfold | the 3.3 V Rn drawn 71 um long instead of 2.8 um | poweron_current of abeclamp33 |
-| diode33_dropped | the 3.3 V string's fifth NPN left out, the fourth wired to B | holding_voltage of abeclamp33, 3.74 V at ff_hot |
-| diode33_dropped_model | the same slip | model_holding_voltage of abeclamp33 |
+| rn33_tenfold | the 3.3 V Rn drawn 29 um long instead of 2.0 um, about ten times its resistance | poweron_current of abeclamp33, 19 to 81 mA |
+| diode33_dropped | the 3.3 V string's lead to B drawn from the fourth stage's emitter, which shorts the fifth | holding_voltage of abeclamp33, 3.81 V at ff_hot |
+| diode33_dropped_model | the same slip | model_holding_voltage of abeclamp33, the model's Vh 3.60 V at ff_hot |
+| level33_gate_grounded | the 3.3 V level path's G lead drawn across every load segment's end | slow_charge_peak_10 of abeclamp33, 12.2 to 17.6 V at 10 mV/ns |
+| mn33_gate_open | the stubs from the 3.3 V Mn's gate bars to B left out | lvs of abeclamp33_detector |
+| pad33_column_well_spacing | the 3.3 V pad cell's Msw column drawn 1 um closer to the secondary up diode | drc of abeclamp33_pad |
 
-The pad cell's fault is a spacing slip judged by drc, because its lvs is
-open for the read-back fault above, and an open diode contact makes the
+The pad cells' faults are spacing slips judged by drc, because their lvs
+is open for the read-back fault above, and an open diode contact makes the
 cell's own extraction report an error rather than a failed check.
 
 ## 4 Files
