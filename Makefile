@@ -46,6 +46,12 @@ build/layout/%.gds: layout/%.tcl layout/kit_resistance.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 
+# The pad cells and the BigFETs of both variants share one drawing each,
+# and the detectors their drawing helpers
+build/layout/abeclamp_pad.gds build/layout/abeclamp33_pad.gds: layout/pad_cell.tcl
+build/layout/abeclamp_bigfet.gds build/layout/abeclamp33_bigfet.gds: layout/bigfet_array.tcl
+build/layout/abeclamp_detector.gds build/layout/abeclamp33_detector.gds: layout/detector_procs.tcl
+
 # Behavioural model, compiled by OpenVAF for ngspice
 model: build/model/abeclamp.osdi
 

@@ -411,7 +411,7 @@ cell's own extraction report an error rather than a failed check.
 | Path | Contents |
 |---|---|
 | circuits/ | the seven subcircuits of each variant |
-| layout/ | Magic scripts of the detector, the BigFET and the pad cell, the netgen setup of the pad cell's LVS, and the PNG renderer |
+| layout/ | Magic scripts of each variant's detector, BigFET and pad cell, the drawing bodies that both variants' BigFETs (bigfet_array.tcl) and pad cells (pad_cell.tcl) share, the detectors' shared helpers (detector_procs.tcl), the kit's resistances, the netgen setup of the pad cells' LVS, and the PNG renderer |
 | models/ | the Verilog-A model and model_check, the command testbench that fits it |
 | benches/ | the 1.8 V testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins; their shared bodies under benches/common/ and the 3.3 V variant's decks under benches/abeclamp33/ |
 | measure/ | coupling gain, model fit, bus arithmetic of the rail, kit comparison, the variants' file names, the verdict of a netgen report, and readers of the records (numpy) |
