@@ -1486,7 +1486,7 @@ holds the level path's standby current.
 -------------------------------------
 
 The TLP I-V curve below is from ``make tlp-iv VARIANT=abeclamp33``
-(runs/tlp_iv33.txt, commit COMMIT_CURVES), with the detector, the BigFET
+(runs/tlp_iv33.txt, commit 8ec1b56), with the detector, the BigFET
 and the pad cell extracted. Each point is a 100 ns TLP with 2 ns edges from
 50 Ohm, its current set in two passes. The rail follows the holding line
 from 4.25 to 4.82 V at 0.1 A to 4.84 to 5.29 V at 1 A and reaches 5.95
@@ -1496,7 +1496,7 @@ is 7.6 V at worst at 2 A (ss_hot).
 .. image:: tlp_iv33.png
 
 The standby current against temperature below is from ``make standby-temp
-VARIANT=abeclamp33`` (runs/standby_temp33.txt, commit COMMIT_CURVES), on
+VARIANT=abeclamp33`` (runs/standby_temp33.txt, commit 8ec1b56), on
 the extracted blocks and on the schematic. On the extracted blocks it
 rises from 4.3 nA at -40 C to 5.8 nA at tt and 196 nA at ff, 3.6 V, at
 85 C, of which 3.3 to 3.6 nA is ngspice's minimum conductance across the
@@ -1509,7 +1509,7 @@ most of the standby current.
 
 The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, was run on
 the same stimuli by ``make kit-comparison VARIANT=abeclamp33``
-(runs/kit_clamp_comparison33.txt, commit COMMIT_CURVES) at the five
+(runs/kit_clamp_comparison33.txt, commit 8ec1b56) at the five
 corners, instantiated from the kit's own netlist. abeclamp33 runs on its
 extracted blocks, the kit clamp alone on its schematic. The table below
 gives the range of each figure over the five corners.

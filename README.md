@@ -25,9 +25,9 @@ The technique is that of "PMOS-based power-rail ESD clamp circuit with
 adjustable holding voltage controlled by ESD detection circuit" (C.-T. Yeh and
 M.-D. Ker, Microelectronics Reliability, 2012).
 
-abeclamp33 is the same clamp for a 3.3 V domain (3.0 to 3.6 V, -40 to
-85 C) on g5v0d10v5 devices, with five diode stages, so that its holding
-voltage (4.26 V at worst, ff, 85 C) stays above the 3.6 V supply, and a
+abeclamp33 is the same clamp for a 3.3 V domain (3.0 to 3.6 V, -40 to 85 C)
+on g5v0d10v5 devices, with five diode stages, so that its holding voltage
+(4.31 V at worst, ff, 85 C, extracted) stays above the 3.6 V supply, and a
 level path of its own on six junctions. Its detector, BigFET and pad cell
 are drawn, and it is signed off on their extractions by
 signoff/abeclamp33.toml, with its own locked limits, and block by block by
