@@ -91,7 +91,7 @@ is included by the testbenches.
 | abeclamp_pad | PAD GATE VDD A VSS | primary diodes (pd2nw_05v5 300 um2 up, pw2nd_05v5_nvt 400 um2 down, double guard rings), 22 kOhm secondary resistor, secondary up diode (pd2nw_05v5), native-threshold down diode (pw2nd_05v5_nvt), and the active secondary Msw (pfet_01v8, 4/0.25 um, gate on A); drawn |
 | abeclamp | VDD VSS PAD GATE | detector, BigFET, pad cell, the BigFET's contact, via and strap resistance on each side (0.0979 and 0.0912 Ohm) and the up diode's contacts on PAD (0.542 Ohm) |
 
-The 3.3 V variant has the same seven cells and ports with the suffix 33
+The 3.3 V variant has the same eight cells and ports with the suffix 33
 (abeclamp33_coupling and so on), listed below. Its testbenches under
 benches/abeclamp33/ and the 1.8 V ones under benches/ are short decks that
 place the macro, set the domain's levels (the greatest supply, the glitch,
@@ -410,7 +410,7 @@ cell's own extraction report an error rather than a failed check.
 
 | Path | Contents |
 |---|---|
-| circuits/ | the seven subcircuits of each variant |
+| circuits/ | the eight subcircuits of each variant |
 | layout/ | Magic scripts of each variant's detector, BigFET and pad cell, the drawing bodies that both variants' BigFETs (bigfet_array.tcl) and pad cells (pad_cell.tcl) share, the detectors' shared helpers (detector_procs.tcl), the kit's resistances, the netgen setup of the pad cells' LVS, and the PNG renderer |
 | models/ | the Verilog-A model and model_check, the command testbench that fits it |
 | benches/ | the 1.8 V testbenches, the poweron post script, the decks of the datasheet curves and the kit clamp's twins; their shared bodies under benches/common/ and the 3.3 V variant's decks under benches/abeclamp33/ |
