@@ -1315,11 +1315,12 @@ voltage.
 The edge trigger fires only while node A lags the rail, so a charge that
 raises the rail more slowly than about 0.1 V/ns is not clamped by it, as
 in the 1.8 V macro before its level path (failure note 1.26). The level
-path starts the latch on amplitude alone. Its level, the rail at which the clamp current
-first passes 10 mA on a 1 V/us ramp through 1 Ohm, is 4.69 V at ff, 85 C
-(at both passive corners) and 6.26 V at ss, -40 C (``level`` testbench,
-the run of section 11.4). The level lies above the holding voltage at
-every corner, so a latch that it starts holds.
+path starts the latch on amplitude alone. Its level, the rail at which
+the clamp current first passes 10 mA on a 1 V/us ramp through 1 Ohm, is
+4.69 V at ff, 85 C (at both passive corners) and 6.26 V at ss, -40 C
+(``level`` testbench, the run of section 11.4). The level lies above the
+holding voltage wherever both were run (ss_cold, ff_hot, ff_hot_phi and
+every crossing), so a latch that it starts holds.
 
 The slow-charge testbench charges the unpowered domain from 50 V through
 the resistor that gives 1, 10 or 100 mV/ns on 1 nF or 10 nF, as in the
@@ -1339,8 +1340,8 @@ Domain      Rate        Peak, least         Peak, greatest
 10 nF       100 mV/ns   5.095 V             6.067 V (ss_cold)
 ==========  ==========  ==================  ==================
 
-At 100 mV/ns on 1 nF the edge trigger fires first, at a lower rail. At
-10 mV/ns the rail overshoots the level by about 0.3 V while the latch
+At 100 mV/ns on 1 nF the peak is the lowest of the table: that rate is
+near the 0.1 V/ns at which the edge trigger begins to act. At 10 mV/ns the rail overshoots the level by about 0.3 V while the latch
 takes the charge over, and the 10 mV/ns cases are the ones that only the
 level path clamps, which the planted fault level33_gate_grounded shows
 (section 11.7).
@@ -1353,7 +1354,8 @@ elsewhere. At ff, 85 C its gain stays below 0 dB at every frequency
 (-0.7 dB at low frequency), so the loop has no crossover and cannot reach
 -1 at unity gain; the testbench prints 180 deg there. The loop comes
 closest to -1 at ff, 85 C with high passives and 1 nF, where the least
-return difference, min |1 + T|, is 0.48, about 6 dB of gain margin.
+return difference, min |1 + T|, is 0.48, which bounds the gain margin at
+5.7 dB or more.
 
 An over-voltage of 5.4 V (1.5 times the greatest supply) for 10 us
 through 0.5 Ohm onto 3.6 V, with 1 nF on the domain, fires the level path
@@ -1367,12 +1369,14 @@ those 10 us is not simulated.
 11.6 Layout
 -----------
 
-The detector, the BigFET and the pad cell are drawn by
-layout/abeclamp33_detector.tcl, layout/abeclamp33_bigfet.tcl and
-layout/abeclamp33_pad.tcl and signed off by signoff/abeclamp33_detector.toml,
-abeclamp33_bigfet.toml and abeclamp33_pad.toml, each with its own locked
-limits. Areas are bounding boxes, from signoff's area figure at commit
-4a59aa5.
+The detector is drawn by layout/abeclamp33_detector.tcl. The BigFET and
+the pad cell are drawn by layout/abeclamp33_bigfet.tcl and
+layout/abeclamp33_pad.tcl, which set the variant's devices and sizes for
+the drawing bodies that the 1.8 V cells share (layout/bigfet_array.tcl and
+layout/pad_cell.tcl). The blocks are signed off by
+signoff/abeclamp33_detector.toml, abeclamp33_bigfet.toml and
+abeclamp33_pad.toml, each with its own locked limits. Areas are bounding
+boxes, from signoff's area figure at commit 4a59aa5.
 
 =====================  ===============  ==========  ===================================
 Block                  Size (um)        Area (um2)  Sign-off
