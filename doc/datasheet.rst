@@ -175,7 +175,8 @@ the pad cell simulated from their extracted netlists (capacitance only, with
 the strap and contact resistances above). The worst figure over the five
 corners is given with its corner. Every ESD figure is the mean from 30 to
 90 ns of the pulse, from 50 Ohm with 2 ns edges, into a 1 pF domain unless
-a row says otherwise. The rows on 10 nF use the windows of the domain sweep
+a row says otherwise. The holding pulse is 10 V from 50 Ohm into 1 pF and
+40 V into 1 nF. The rows on 10 nF use the windows of the domain sweep
 (section 6.5), which start when the rail first reaches 90 % of the
 holding voltage.
 
@@ -237,7 +238,7 @@ holding voltage.
      - uA
      - ff_hot_phi
      - extracted
-   * - Supply current from 300 ns after a 3.0 V, 50 ns glitch
+   * - Supply current from 300 ns after a 50 ns glitch of 3.0 V above 1.98 V
      - at most 10
      - 7.233
      - uA
@@ -273,7 +274,8 @@ holding voltage.
      - V
      - tt
      - extracted
-   * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
+   * - Rail below the supply 30 ns after a 2 A, 10 ns pulse with 0.2 ns
+       edges (own row)
      - at most 180
      - 8.725
      - mV
@@ -340,11 +342,13 @@ device, about 1.8 nA at 1.8 V. It is not a device leak. The level path's
 stack draws about 30 nA of the 42 nA at ff, 85 C, against a design budget
 of 50 nA for the whole macro. The on ratio on 10 nF misses its row at every
 corner (0.47 to 0.55, failure note 1.21) and is listed on signoff/pending.
-The pad cell's own configuration holds the rail and the gate of the pad zap
-on the drawn cell alone (0.171 V above the rail at worst). Its LVS is open
-for a Magic read-back fault of the native-threshold diodes, listed on
-signoff/pending, and ``make pad-lvs`` reads the same GDS back with its
-hierarchy and requires netgen's unique match in its stead.
+The pad-gate figure is with the gate of a 10 / 0.5 um nfet_01v8 on GATE,
+and grows with a heavier load on GATE. The pad cell's own configuration
+holds the rail and the gate of the pad zap on the drawn cell alone (0.171 V
+above the rail at worst). Its LVS is open for a Magic read-back fault of
+the native-threshold diodes, listed on signoff/pending, and
+``make pad-lvs`` reads the same GDS back with its hierarchy and requires
+netgen's unique match in its stead.
 
 Other figures from the same run are listed below, at tt.
 
@@ -891,11 +895,12 @@ until the overshoot ends, and releases within 300 ns (under 7.5 uA 300 ns
 after the glitch at every corner and crossing). A regulator's overshoot on
 the domain must stay below 2.8 V with a margin. While the clamp is
 latched, the active secondary Msw ties the sensor gate to the rail, so the
-sensor input reads near the rail during the event. A 2 A pulse with 0.2 ns
-edges on the powered rail leaves the rail within 10.6 mV of the supply
-30 ns after its falling edge (own row of section 5, crossings included). A
-1 A pulse with 0.2 ns edges peaks at 4.76 V at worst in its first
-nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.3 to 7.0 V.
+sensor input reads near the rail during the event. A 2 A, 10 ns pulse
+with 0.2 ns edges on the powered rail leaves the rail within 10.6 mV of the
+supply 30 ns after its falling edge (own row of section 5, crossings
+included). A 1 A pulse with 0.2 ns edges peaks at 4.76 V at worst in its
+first nanoseconds, under the 5.0 V oxide budget, and a 2 A one at 6.3 to
+7.0 V.
 
 A charge that raises the rail slowly, such as an ESD event into a domain
 behind its own decoupling, is clamped by the level path once the rail
@@ -950,17 +955,20 @@ neither path and extraction is capacitance only.
 abeclamp33 is the same clamp for a 3.3 V analog domain, rated from 3.0 to
 3.6 V and from -40 to 85 C, built on g5v0d10v5 devices. It holds the rail
 at 5.8 V or less while it sinks a 1 A, 100 ns TLP, stays off on a 2 ns
-power-on edge to 3.6 V, releases within 300 ns after a 5.5 V glitch ends,
-clamps a charge that raises the rail too slowly for its edge trigger at
-6.6 V or less, and draws 196 nA in standby at 3.6 V, 85 C. The BigFET is a
-5000 um pfet_g5v0d10v5 at its 0.5 um minimum length, and the string has
-five isolated-NPN stages, one device a stage, so that the holding voltage
-stays above the greatest supply at every corner (4.31 V at ff, 85 C with
-high passives, up to 5.51 V at ss, -40 C, on 1 pF). Its level path has six
-junctions into 2.7 MOhm and starts the latch at 4.69 V at ff, 85 C and
-6.26 V at ss, -40 C. The detector, the BigFET and the pad cell are drawn,
-and every figure of this section is from their extracted netlists unless
-it says otherwise.
+power-on edge to 3.6 V, releases within 300 ns after a glitch of 5.5 V
+above the 3.6 V supply ends, clamps a charge that raises the rail too
+slowly for its edge trigger at 6.6 V or less, and draws 196 nA in standby
+at 3.6 V, 85 C. The BigFET is a 5000 um pfet_g5v0d10v5 at its 0.5 um
+minimum length, and the string has five isolated-NPN stages, one device a
+stage, so that the holding voltage stays above the greatest supply at every
+corner (4.31 V at ff, 85 C with high passives, up to 5.51 V at ss, -40 C,
+on 1 pF). Its level path has six junctions into 2.7 MOhm and starts the
+latch at 4.69 V at ff, 85 C and 6.26 V at ss, -40 C. A glitch that lifts
+the rail only just past the level fails the release: it does not set the
+latch, so Mr stays off and the level path holds node A low until RL has
+emptied G. The detector, the BigFET and the pad cell are drawn, and every
+figure of this section is from their extracted netlists unless it says
+otherwise.
 
 The kit's 3.3 V RC-triggered clamp, sky130_fd_io__top_hvclamp, holds the
 rail lower at 1 A but stays on for a microsecond after a 2 ns power-on
@@ -1061,10 +1069,10 @@ signoff/abeclamp33.toml`` at commit 4a59aa5, with the detector, the BigFET
 and the pad cell extracted, which ends SIGNOFF PASS. The worst figure over
 the five corners is given with its corner. The locked limits carry each
 1.8 V row over at the ratio of the greatest supplies, rounded toward the
-stricter side. The holding pulse into 1 pF is 18 V from 50 Ohm, because
-the BigFET takes a 10 V pulse's current on the coupled drive alone near
-3.2 V at ss, -40 C, and the rail then climbs to the holding voltage only
-as node A recovers.
+stricter side. The holding pulse is 18 V from 50 Ohm into 1 pF and 40 V
+into 1 nF. It is 18 V into 1 pF, not 10 V, because the BigFET takes a 10 V
+pulse's current on the coupled drive alone near 3.2 V at ss, -40 C, and the
+rail then climbs to the holding voltage only as node A recovers.
 
 .. list-table::
    :header-rows: 1
@@ -1124,7 +1132,7 @@ as node A recovers.
      - uA
      - ff_hot_phi
      - extracted
-   * - Supply current from 300 ns after a 5.5 V, 50 ns glitch on 3.6 V
+   * - Supply current from 300 ns after a 50 ns glitch of 5.5 V above 3.6 V
      - at most 10
      - 2.51
      - uA
@@ -1166,7 +1174,8 @@ as node A recovers.
      - ns
      - ss_cold
      - extracted
-   * - Rail below the supply 30 ns after a 0.2 ns edge (own row)
+   * - Rail below the supply 30 ns after a 2 A, 10 ns pulse with 0.2 ns
+       edges (own row)
      - at most 330
      - 104.9
      - mV
@@ -1266,12 +1275,14 @@ as node A recovers.
 The fast-edge peak is held to 8.0 V, the transient stress that the thick
 gate oxide of the BigFET, Mn and the protected domain stands for a few
 nanoseconds, as the 1.8 V macro holds its thin oxide to 5.0 V. The pad
-voltage is printed without a limit. At 1 A the rail alone is above the
-5.5 V operating rating of the pad's down diode, which then stands reverse
-biased at up to 7.5 V for the pulse, below the kit model's breakdown of
-about 12.7 V. The two 10 nF rows miss and stand on signoff/pending, which
-is why the variant is rated for 1 nF (section 11.10). The slow-charge and
-level rows and the over-voltage are described in section 11.5.
+voltage is printed without a limit. The pad-gate figure is with the gate
+of a 10 / 0.5 um nfet_g5v0d10v5 on GATE, and grows with a heavier load on
+GATE. At 1 A the rail alone is above the 5.5 V operating rating of the
+pad's down diode, which then stands reverse biased at up to 7.5 V for the
+pulse, below the kit model's breakdown of about 12.7 V. The two 10 nF rows
+miss and stand on signoff/pending, which is why the variant is rated for
+1 nF (section 11.10). The slow-charge and level rows and the over-voltage
+are described in section 11.5.
 
 Drawing the detector moved three rows. Its extraction puts about 0.45 pF
 more on node A than the schematic, 0.24 pF to VSS and 0.18 pF to F, most

@@ -146,7 +146,7 @@ not.
 | rail_2a: Rail voltage, 2 A, 100 ns TLP, mean of 30 to 90 ns | V | at most 4.5 | 4.2841 at ss_hot, met (stretch) | at most 7.8 | 6.3129 at ss_hot, met (stretch) |
 | pad_gate_overshoot: Pad-cell gate node above the rail, 1 A TLP from PAD to VSS | V | at most 0.7 | 0.19609 at tt, met (stretch) | at most 0.7 | 0.315 at ss_hot, met (stretch) |
 | poweron_current: Supply current from 100 ns after a 2 ns power-on ramp to the greatest supply (1.98 V, 3.6 V) | uA | at most 100 | 20.025 at ff_hot_phi, met | at most 100 | 38.594 at ff_hot_phi, met |
-| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V on 1.98 V, 5.5 V on 3.6 V) | uA | at most 10 | 7.2332 at ff_hot_phi cdomain=1e-09, met | at most 10 | 2.5125 at ff_hot_phi cdomain=1e-09, met |
+| glitch_release: Supply current from 300 ns after a 50 ns glitch through 4.7 ohm (3.0 V above 1.98 V, 5.5 V above 3.6 V) | uA | at most 10 | 7.2332 at ff_hot_phi cdomain=1e-09, met | at most 10 | 2.5125 at ff_hot_phi cdomain=1e-09, met |
 | leakage_typical: Standby supply current at the typical supply (1.8 V, 3.3 V), typical, 27 C | nA | at most 200 | 2.7074 at tt, met | at most 200 | 5.8316 at tt, met |
 | leakage_hot: Standby supply current at the greatest supply (1.98 V, 3.6 V), fast process, 85 C | nA | at most 5000 | 42.319 at ff_hot, met | at most 5000 | 195.89 at ff_hot, met |
 | model_rail_1a: Model against transistors, rail voltage at 1 A | % | at most 10 | 0.82408 at ff_hot_phi, met | at most 10 | 1.7346 at ss_hot, met |
